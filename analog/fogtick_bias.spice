@@ -1,0 +1,124 @@
+* fogtick_bias: V_gs/R current reference with V_thr, mirrored outputs and start-up
+
+.subckt fogtick_bias vdd vss rt lp vthr iramp idis1 idis2 ipre1 ipre2 icmp1 icmp2 idly
+
+* Loop core
+* The xnref group sets V_ref = V(rt) as its V_gs at I_ref. xfol follows ctl
+* onto rt and passes the resistor current up into the mirror diode. W/L = 2/4
+* puts V_ref near 0.49 V at tt. xfol is lvt and wide so that ctl stays about
+* 0.36 V below vdd at ss_cold.
+xnref1 nref rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref2 nref rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref3 nref rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref4 nref rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrefc ctl ncas nref vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfol pg ctl rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Compensation
+* Dominant pole on ctl, sized in the bias_loop bench with the trim resistor's
+* own poly capacitance on rt.
+xcc ctl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* Mirror diode
+* The mirror is lvt so that one V_SG, xfol and V_ref fit at ss_cold, where
+* I_ref moves by 0.21 % from 1.4 V down to 1.2 V. Matched groups are repeated
+* 1/8 fingers of I_ref/4 each, because a wider single device falls in another
+* model bin. The matched cascodes are 16/4, long for the output resistance of
+* iramp, the others 8/2 per I_ref.
+xpd1 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd3 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd4 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdc pg pcas pd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Load of xnref, same group as the ramp source so that idis tracks iramp
+xpl1 pl pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl2 pl pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl3 pl pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl4 pl pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplc ctl pcas pl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Ramp source
+xpr1 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr2 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr3 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr4 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprc iramp pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Precharge sources, about five times I_ref, not matched
+xpp1 pp1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpp1c ipre1 pcas pp1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpp2 pp2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpp2c ipre2 pcas pp2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Comparator bias, two legs of I_ref/8 per side
+* lp high opens the source of the second leg.
+xlp1 ls1 lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa1 pa1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa1c icmp1 pcas pa1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb1 pb1 pg ls1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb1c icmp1 pcas pb1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2 ls2 lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2 pa2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa2c icmp2 pcas pa2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb2 pb2 pg ls2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb2c icmp2 pcas pb2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Threshold
+* I_ref/2 into 5.5 fingers of the xnref kind, N = 2.75. N sets the drift,
+* so it was tuned for equal frequency at 0 and 70 C at tt (0.18 % apart).
+xpt1 pt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt2 pt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptc vthr pcas pt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt1 nt vthr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt2 nt vthr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt3 nt vthr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt4 nt vthr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt5 nt vthr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt6 nt vthr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xntc vthr ncas nt vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 0.8 pF with the diode's 1.4 uS decays an input-switch kick in 0.6 us, long
+* before the next compensation reads vthr, and lets vthr follow start-up
+xct1 vthr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Discharge sinks, copies of the xnref group
+xnd11 nd1 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd12 nd1 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd13 nd1 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd14 nd1 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd1c idis1 ncas nd1 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnd21 nd2 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd22 nd2 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd23 nd2 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd24 nd2 rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd2c idis2 ncas nd2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Precharge-extension sink, I_ref/4
+xny1 ny rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnyc idly ncas ny vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Cascode bias, I_ref/8 each
+* The long diodes run at 20 (PMOS) and 40 (NMOS) times the cascode current
+* density, which leaves about 0.14 V across the PMOS mirror devices and 0.12 V
+* across the NMOS ones. A 0.42 um width fails the ss model check at L = 20,
+* hence 0.5.
+xbn pcas rt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbp ncas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Start-up
+* runb follows vdd up through xsc, so ctl is fed a small current and both
+* cascode gates are driven on from the first volts of the ramp. xsen
+* drains xsc once rt is up, after which nothing conducts. xsu1 is kept weak
+* so the loop comes up under it without overshoot; an overshoot on rt decays
+* only through the resistor and can leave the loop in its dead state.
+xsc runb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsu1 ctl runi vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsu2 pcas runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu3 ncas runi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsen runb rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvp runi runb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn runi runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends fogtick_bias

@@ -1,0 +1,27 @@
+Calibrate: supply ramp, reset release, trim search against the reference
+.param code = 0 load = 0 ref_on = 1 lp_on = 0
+.include $ROOT/benches/pins.spice
+.include $ROOT/benches/logic_cosim.spice
+
+.control
+set num_threads=1
+save clk_out cal_done cal_err rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 half
+tran 20n 6.4m 0 100n
+
+let vh = v(half)[0]
+meas tran release_s when v(rst_n)=$&vh rise=1
+meas tran cal_done_s when v(cal_done)=$&vh rise=1
+meas tran edge_first_cal_s when v(clk_out)=$&vh rise=1 td=$&cal_done_s
+meas tran edge_last_cal_s when v(clk_out)=$&vh rise=9 td=$&cal_done_s
+let periods_cal = 8
+
+* code in use at the end of the run
+let last = length(v(trim0)) - 1
+let code = (v(trim0)[last] gt vh) + 2 * (v(trim1)[last] gt vh) + 4 * (v(trim2)[last] gt vh) + 8 * (v(trim3)[last] gt vh)
+let code = code + 16 * (v(trim4)[last] gt vh) + 32 * (v(trim5)[last] gt vh) + 64 * (v(trim6)[last] gt vh)
+let cal_err_end = v(cal_err)[last] gt vh
+echo "periods_cal = $&periods_cal"
+echo "code = $&code"
+echo "cal_err_end = $&cal_err_end"
+.endc
+.end
