@@ -5,7 +5,9 @@
 vvdd vdd 0 pwl(0 0 10u {vdd})
 
 * reset released at the end of the ramp, through a 1 kohm pin
-vrst rst_src 0 pwl(0 0 10u 0 10.005u {vdd})
+* The pin starts high for 1 ns because the Verilator model acts on the falling
+* edge of rst_n, where silicon flops act on its level from power-up.
+vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 2n 0 10u 0 10.005u {vdd})
 rrst rst_src rst_n 1k
 
 * static pins

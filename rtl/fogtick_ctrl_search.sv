@@ -24,15 +24,15 @@ module fogtick_ctrl_search (
 
   typedef enum logic [1:0] {WAIT, SETTLE, COUNT, DONE} state_t;
 
-  logic       load_strap, load;
-  logic       gated_clk;
-  logic       ref_seen;
-  logic [6:0] idle_periods;
-  logic       no_ref;
+  logic        load_strap, load;
+  logic        gated_clk;
+  logic        ref_seen;
+  logic [6:0]  idle_periods;
+  logic        no_ref;
 
-  state_t     state;
-  logic [2:0] sync;
-  logic       osc_edge;
+  state_t      state;
+  logic [2:0]  sync;
+  logic        osc_edge;
   logic [11:0] cycles;
   logic [11:0] gap;
   logic [4:0]  edges;
@@ -57,7 +57,7 @@ module fogtick_ctrl_search (
 
   // Missing reference
   // Counted in oscillator periods because ref_clk may be absent. ref_seen
-  // changes once, so sampling it without a synchroniser is safe.
+  // changes only once, so a late sample costs at most one count.
   always_ff @(posedge osc or negedge rst_n)
     if (!rst_n)
       idle_periods <= '0;
@@ -89,10 +89,7 @@ module fogtick_ctrl_search (
     distance_prev = distance(prev_count);
     take_now      = (distance_now < distance_prev) ||
                     (distance_now == distance_prev && code < prev_code);
-    if (!neighbour) begin
-      best_code  = code;
-      best_count = measured;
-    end else if (take_now) begin
+    if (!neighbour || take_now) begin
       best_code  = code;
       best_count = measured;
     end else begin
@@ -128,7 +125,7 @@ module fogtick_ctrl_search (
       gap      <= osc_edge ? 12'd0 : gap + 12'd1;
 
       if (&gap) begin
-        // Oscillator stopped: restart it and the search
+        // Oscillator stall
         restart   <= 1'b1;
         err_q     <= 1'b1;
         state     <= WAIT;

@@ -29,7 +29,7 @@ $(CTRL_BUILD)/fogtick_cosim.so: $(CTRL_COSIM) $(CTRL_RTL) rtl/rtl.mk
 	cd $(CTRL_BUILD)/cosim && $(NGSPICE) vlnggen -- fogtick_cosim.v \
 	  $(abspath $(CTRL_RTL)) --top-module fogtick_cosim -Wno-fatal > vlnggen.log 2>&1
 	test -f $(CTRL_BUILD)/cosim/fogtick_cosim.so || { tail -20 $(CTRL_BUILD)/cosim/vlnggen.log; false; }
-	cp $(CTRL_BUILD)/cosim/fogtick_cosim.so $@
+	cp $(CTRL_BUILD)/cosim/fogtick_cosim.so $@.new && mv -f $@.new $@
 
 # abc hangs when TERM is unset or dumb and TMPDIR is long.
 $(CTRL_BUILD)/fogtick_ctrl_cells.spice: $(CTRL_RTL) scripts/ctrl_to_spice.tcl rtl/rtl.mk

@@ -19,3 +19,15 @@ The first timer with 2 x 4.5 um MIM squares took 4.4 us instead of about 1.5 us.
 
 ## `>` in a control-section `let`
 `let code = (v(trim0)[last] > vh)` failed with "ambiguous output redirect", because `>` redirects output in ngspice's control language. The comparison is written `gt`.
+
+## The logic model missed its power-on reset
+The first transistor-level calibration at tt started from code 0 instead of 64, ran a search that could not finish, flagged cal_err at 1.0 ms and only then searched properly, so it took 5.55 ms. Every flip-flop resets on the falling edge of rst_n, and the Verilator model behind d_cosim starts with rst_n already low, so it never saw that edge and kept its zero initial state. Silicon flops act on the reset level, and Icarus treats x to 0 as an edge, so neither shows it. The reset pin in the benches now starts high for 1 ns and falls at 2 ns, which gives the model its power-on reset.
+
+## Rebuilding the logic model crashed running simulations
+A `make` that rebuilt build/fogtick_cosim.so while three calibration runs were going killed all three (exit codes -7 and -11), because `cp` rewrote the library that they had mapped. The build now copies to a new file and renames it over the old one, so running simulations keep the old library.
+
+## A review bench took a locked bench name
+The reset review bench was first called `reset`, which is the bench that the locked row logic_reset reads for the Icarus reset test. signoff judged logic_reset on the analog bench. It is now `reset_holds`.
+
+## The gate-level logic does not run the oscillator on transistors (open)
+The supply row needs the logic as kit cells on transistors. The netlist that Yosys writes (580 cells) passes the whole logic testbench in Icarus against the kit's Verilog cell models, so it is functionally right. On transistors, in a closed loop with a behavioural plant, it resets and releases the clear and then stops before the first ramp: with a 10 ns step the discharge flip-flop never sets, with a 1 ns step a dfstp_1 clocked by c1 follows its D input while c1 is low, and with gear integration the run flip-flop never starts the ramp. Each of those runs took 11 to 15 minutes for 3 to 8 us. The cause is not found yet. Glitches on the flip-flops that are clocked by comparator, timer or gate outputs are the first suspect, ahead of a numerical effect. The supply row stays open until this is solved. In the meantime benches/review/supply_core.sp measures the analog core with the logic through d_cosim (0.768 uA at tt), which leaves about 1 uA for the logic's roughly 6 nA of leakage and its switching.
