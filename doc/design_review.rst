@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
 They worked concrete cases through it by hand and from the kit's model files, without simulation.
 A second reading of the plan later added the cases S1 to S5.
 Every case below changed the design, and each names the bench or run that covers it.
-Results are from the schematic (the core is not drawn yet).
+Every result is from the schematic, because the core is not drawn yet. The benches were run with `signoff sim` at the corners named, and the logic cases with the Icarus testbench in rtl/tb.
 
 .. list-table::
    :header-rows: 1
@@ -20,69 +20,69 @@ Results are from the schematic (the core is not drawn yet).
      - high
      - A bias branch that stacks a PMOS diode, a cascode, a follower and V_ref needs 1.69 V at ss_cold against 1.4 V, so the loop cannot hold V_ref. Stacked-diode cascodes collapse the same way.
      - One V_SG per branch, low-voltage cascodes with a separate cascode bias, pfet_01v8_lvt mirrors. The start-up branch also starts the cascode bias.
-     - ``make review`` (bias_dc), startup and line rows. RESULT_R1
+     - ``make review`` (bias_dc), startup and line rows. bias_dc: I_ref moves 0.031 %, 0.029 % and 0.039 % from 1.4 V up at tt, ss_cold and ff_hot; line row 0.536 %/V at tt in the CI run of commit 20823bc.
    * - R2
      - high
      - The comparator's first stage rests on its rail before the clock-mode crossing but not before the compensation-mode crossing, so the two delays differ by 90 to 240 ns.
      - Precharge at four times the discharge current, held on by a timer in each sampler for about 1.4 us after the comparator falls.
-     - comparator_mode bench, halfbias and line rows. RESULT_R2
+     - comparator_mode bench, halfbias and line rows. comparator_mode: the two delays differ by 3.3 to 13.3 ns at 1.4, 1.8 and 1.95 V, full and half bias, three corners; halfbias row -0.012 % at tt in the CI run of commit 20823bc.
    * - R3
      - medium
      - Bypass gates driven by the bit made R fall with the code, against a search built for R rising.
      - A set bit puts its segment in series. The core drives each bypass gate through an inverter.
-     - trim bench, calibrate prints the final code. RESULT_R3
+     - trim bench, calibrate prints the final code. trim: monotonic, steps 0.982 to 1.091 LSB over the three corners; calibrate ends at codes 57, 21 and 111 at tt, ss_cold and ff_hot.
    * - R4
      - high
      - The reference watchdog ran outside the search, so losing the radio after calibration replaced a good code.
      - Watchdogs run only during the search. ref_clk is ignored after cal_done and under trim_load.
-     - Logic testbench cases with the reference stopped after cal_done and absent under trim_load. RESULT_R4
+     - Logic testbench cases with the reference stopped after cal_done and absent under trim_load. Both cases pass in rtl/tb (55 checks).
    * - R5
      - low
      - A reference arriving after the 64-period timeout left a permanent error.
      - The search waits for the first reference edge while rst_n is high. cal_err flags the wait and falls at cal_done.
-     - Logic testbench case with a late reference. RESULT_R5
+     - Logic testbench case with a late reference. cal_err rises at 1.81 ms, then cal_done follows with cal_err low.
    * - R6
      - medium
      - A hold node above V_thr at reset release keeps its comparator low, so precharge waits for a falling edge that never comes.
      - Hold nodes are cleared through reset. Precharge waits on the comparator level, and an unfinished compensation restarts the start sequence.
-     - reset bench, holds at vdd and at V_thr + 20 mV. RESULT_R6
+     - reset_holds bench, holds at vdd and at V_thr + 20 mV. First clk_out edge 35.1 us (holds at vdd) and 35.0 us (V_thr + 20 mV) after release at tt, and 31.0 us for both at ff_hot (limit 100 us).
    * - R7
      - medium
      - The supply budget missed the V_thr diode, the cascode bias, the sinks and the inverter crowbar current, and d_cosim logic draws nothing.
      - Every branch budgeted by its mirror ratio, switched precharge and timer currents, and a supply bench with the logic as kit cells on transistors.
-     - supply row. RESULT_R7
+     - supply row. Not met yet: the gate-level logic does not run on transistors (doc/design_notes.md), so the supply row is open. The analog core alone draws 0.768 uA at tt (supply_core).
    * - R8
      - medium
      - Drift items summed to 0.96 %, and the compensation spreads over process to about -0.9 % at ss_cold.
      - N chosen so that 0 C and 70 C give the same frequency at tt.
-     - drift row at three corners and in the mismatch run. RESULT_R8
+     - drift row at three corners and in the mismatch run. drift row 0.069 %, 0.109 % and 0.163 % at tt, ss_cold and ff_hot, and 0.034 to 0.269 % over the ten mismatch samples, in the CI run of commit 20823bc.
    * - R9
      - medium
      - About 57 fF of resistor poly on rt leaves the uncompensated bias loop at about 16 degrees of phase margin.
      - Compensation capacitor on the loop's high-impedance node, sized in the bias_loop bench with the trim resistor's own model.
-     - bias_loop row at three corners. RESULT_R9
+     - bias_loop row at three corners. bias_loop row 69.0, 68.7 and 69.8 degrees at tt, ss_cold and ff_hot in the CI run of commit 20823bc.
    * - S1
      - high
      - Once ref_clk is ignored nothing can time the precharge extension, and a ``#`` delay in the RTL is dropped by synthesis.
      - A current-starved timer in each sampler (idly, I_ref/4, into about 60 fF), started by ext and read back as done. The RTL has no delays.
-     - comparator_mode bench, whole-circuit benches. RESULT_S1
+     - comparator_mode bench, whole-circuit benches. The timer gives 1.38 us at tt. Every whole-circuit bench runs with it, and comparator_mode applies the same extension.
    * - S2
      - high
      - Reset released before the bias is up can store about 0 V as V_comp and stall the clock.
      - Holds stay cleared until both comparators read high, then both sides compensate.
-     - reset bench, empty holds with reset released at the end of the supply ramp. RESULT_S2
+     - reset_holds bench, empty holds with reset released at the end of the supply ramp. First clk_out edge 30.6 us after release at tt and 30.4 us at ff_hot.
    * - S3
      - high
      - A reference that gives one edge and stops, or a watchdog restart, ends in a wrong code reported as calibrated.
      - cal_done only when the chosen code counts 512 +/- 5; otherwise cal_err and a new search. A watchdog restart restarts the search too.
-     - Logic testbench case with a single early reference edge. RESULT_S3
+     - Logic testbench case with a single early reference edge. The search never reports a wrong code, and cal_done comes once the reference runs.
    * - S4
      - medium
      - The MSB is decided while the bias may still be settling.
      - The search waits 256 reference cycles after the first edge.
-     - Logic testbench case with target code 68. RESULT_S4
+     - Logic testbench case with target code 68. The search ends at 68.
    * - S5
      - medium
      - Fine segments of another material than the coarse ones leave gaps at carries when the two materials skew apart.
      - All seven switched segments are res_high_po. res_generic_po sits in the fixed part, where a skew only shifts the whole curve.
-     - trim bench, step at every carry. RESULT_S5
+     - trim bench, step at every carry. Widest step 1.091 LSB (at 63 to 64, ss_cold). The skew between the two materials only moves the fixed part, so it was not simulated separately.
