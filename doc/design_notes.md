@@ -30,4 +30,4 @@ A `make` that rebuilt build/fogtick_cosim.so while three calibration runs were g
 The reset review bench was first called `reset`, which is the bench that the locked row logic_reset reads for the Icarus reset test. signoff judged logic_reset on the analog bench. It is now `reset_holds`.
 
 ## The gate-level logic does not run the oscillator on transistors (open)
-The supply row needs the logic as kit cells on transistors. The netlist that Yosys writes (580 cells) passes the whole logic testbench in Icarus against the kit's Verilog cell models, so it is functionally right. On transistors, in a closed loop with a behavioural plant, it resets and releases the clear and then stops before the first ramp: with a 10 ns step the discharge flip-flop never sets, with a 1 ns step a dfstp_1 clocked by c1 follows its D input while c1 is low, and with gear integration the run flip-flop never starts the ramp. Each of those runs took 11 to 15 minutes for 3 to 8 us. The cause is not found yet. Glitches are the first suspect, ahead of a numerical effect. Several flip-flops of the phase control are clocked by gates of other flip-flop outputs (arm_clock is done1 & done2 & c1 & c2, and both_held is a gate of two XORs of hold and phase), and skew between those inputs can make a clock pulse that the zero-delay RTL model never shows. If that is the cause, it would fail on silicon too, and the phase control needs hazard-free clocks. The supply row stays open until this is solved. In the meantime benches/review/supply_core.sp measures the analog core with the logic through d_cosim (0.768 uA at tt), which leaves about 1 uA for the logic's roughly 6 nA of leakage and its switching.
+The supply row needs the logic as kit cells on transistors. The netlist that Yosys writes (580 cells) passes the whole logic testbench in Icarus against the kit's Verilog cell models, so it is functionally right. On transistors, in a closed loop with a behavioural plant, it resets and releases the clear and then stops before the first ramp: with a 10 ns step the discharge flip-flop never sets, with a 1 ns step a dfstp_1 clocked by c1 follows its D input while c1 is low, and with gear integration the run flip-flop never starts the ramp. Each of those runs took 11 to 15 minutes for 3 to 8 us. The cause is not found yet. Glitches are the first suspect, ahead of a numerical effect. Several flip-flops of the phase control are clocked by gates of other flip-flop outputs (arm_clock is done1 & done2 & c1 & c2, and both_held is a gate of two XORs of hold and phase), and skew between those inputs can make a clock pulse that the zero-delay RTL model never shows. If that is the cause, it would fail on silicon too, and the phase control needs hazard-free clocks. The same netlist also passes the whole testbench in Icarus with the kit's cell models at a unit delay of 1 ns per cell, which shows no such pulse. Equal cell delays hide skew between paths of equal depth, though, so that run does not rule glitches out. The supply row stays open until this is solved. In the meantime benches/review/supply_core.sp measures the analog core with the logic through d_cosim (0.768 uA at tt), which leaves about 1 uA for the logic's roughly 6 nA of leakage and its switching.
