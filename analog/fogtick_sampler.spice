@@ -29,8 +29,8 @@ xip2 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xin2 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge timer
-* x is held at vdd while ext is low, then idly (I_ref/4) empties 40 fF
-* 40 fF * 0.9 V / 25 nA = 1.4 us at 1.8 V; it scales with vdd and stays above the comparator delay
+* x is held at vdd while ext is low, then idly (I_ref/4) empties it
+* a 3 um MIM square plus the starved gates gives 1.38 us at tt and 1.8 V, well above the comparator delay
 xtr x ext vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xts x ext idly vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xct1 x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

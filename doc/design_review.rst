@@ -64,7 +64,7 @@ Every result is from the schematic, because the core is not drawn yet. The bench
    * - S1
      - high
      - Once ref_clk is ignored nothing can time the precharge extension, and a ``#`` delay in the RTL is dropped by synthesis.
-     - A current-starved timer in each sampler (idly, I_ref/4, into about 60 fF), started by ext and read back as done. The RTL has no delays.
+     - A current-starved timer in each sampler (idly, I_ref/4, into a 3 um MIM square and the gates of a starved inverter), started by ext and read back as done. The RTL has no delays.
      - comparator_mode bench, whole-circuit benches. The timer gives 1.38 us at tt. Every whole-circuit bench runs with it, and comparator_mode applies the same extension.
    * - S2
      - high
