@@ -19,7 +19,7 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. All of them come from one run, the `signoff run signoff/fogtick.toml` inside `.ci/run` on a fresh clone of commit 20823bc (2026-12-23). That run took 28 min 50 s on 8 cores, and its verdict was SIGNOFF OPEN. signoff wrote the figures to spec/table.md and spec/values.csv, and they are copied here by hand, one column per corner.
+Every figure below is from the schematic, since no block is drawn yet. All of them come from one run, the `signoff run signoff/fogtick.toml` inside `.ci/run` on a fresh clone of commit 20823bc (2026-12-23). That run took 28 min 50 s on 8 cores, and its verdict was SIGNOFF OPEN. A second `.ci/run` on a fresh clone of commit 48589c7 gave the same figures and verdict in 30 min 48 s. signoff wrote the figures to spec/table.md and spec/values.csv, and they are copied here by hand, one column per corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
