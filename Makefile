@@ -3,18 +3,21 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG := signoff/fogtick.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all sim test own-tests signoff pending review plots clean
+.PHONY: all sim test own-tests signoff pending review crossings plots layout-plot clean
 
 all: build/fogtick_cosim.so build/fogtick_ctrl_cells.spice
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # main job: calibration at the typical corner
 sim: all
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(CORNER)
 
-test: all
+test: all layout
 	$(MAKE) own-tests
 	$(MAKE) signoff
 	$(MAKE) pending
@@ -22,8 +25,9 @@ test: all
 # own tests: bench figure arithmetic and the logic testbench
 own-tests: ctrl-test
 	tclsh tests/test_figures.tcl
+	tclsh tests/test_results_table.tcl
 
-signoff: all
+signoff: all layout
 	set -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
@@ -40,6 +44,22 @@ review: all
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
 
+# crossings of the ranges, run once outside CI (make -j4 crossings); a run
+# that misses or fails is kept in its log and in the summary
+CROSSING_CONFIG  := signoff/crossings/fogtick.toml
+CROSSING_CORNERS := ss_cold_1v95 ff_hot_1v4 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := trim startup bias_loop comparator_mode compensation calibrate
+CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+
+crossings: $(CROSSING_LOGS)
+	for log in $(CROSSING_LOGS); do head -2 $$log; done | tee build/crossings/summary.txt
+
+build/crossings/%.log: all layout
+	mkdir -p build/crossings
+	corner=$$(echo $* | cut -d. -f1); bench=$$(echo $* | cut -d. -f2); \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 \
+	  --out build/crossings/$* > $@ 2>&1 || echo "$$bench $$corner: signoff sim exited with $$?" >> $@
+
 # datasheet figure from a simulation at tt; needs gnuplot
 plots: all
 	$(SIGNOFF) sim $(CONFIG) waves --corner tt --out build/plots > build/plots.log
@@ -48,6 +68,13 @@ plots: all
 	end=$$(sed -n 's/.*window_end_s=\([0-9.e+-]*\).*/\1/p' build/plots.log); \
 	test -n "$$start" && test -n "$$end" && \
 	gnuplot -e "data='build/plots/spec/waves/tt/waves.txt'; t0=$$start; t1=$$end; out='doc/plots/waves_tt.png'" scripts/plot_waves.gp
+
+# layout figures of the capacitor array and a comparator; needs the klayout module
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  build/layout/fogtick_capacitors.gds doc/plots/layout_capacitors.png \
+	  build/layout/fogtick_comparator.gds doc/plots/layout_comparator.png
 
 clean:
 	rm -rf build spec

@@ -3,11 +3,12 @@
 + chg1 chg2 rst1 rst2 clr1 clr2 pre1 pre2 dis1 dis2 sel1 sel2 ext1 ext2 c1 c2 done1 done2
 
 * analog leaves
-xbias vdd vss rt lp_i vthr iramp idis1 idis2 ipre1 ipre2 icmp1 icmp2 idly fogtick_bias
+xbias vdd vss rt lp_i vthr iramp idis1 idis2 ipre1 ipre2 icmp1 icmp2 idly1 idly2 fogtick_bias
 xtrim rt vss tb0 tb1 tb2 tb3 tb4 tb5 tb6 fogtick_trim
 xramp vdd vss iramp chg1_i chg2_i rst1_i rst2_i ramp1 ramp2 fogtick_ramp
-xsamp1 vdd vss vthr ramp1 ipre1 idis1 idly clr1_i pre1_i dis1_i sel1_i ext1_i cp1 cn1 tdone1 fogtick_sampler
-xsamp2 vdd vss vthr ramp2 ipre2 idis2 idly clr2_i pre2_i dis2_i sel2_i ext2_i cp2 cn2 tdone2 fogtick_sampler
+xsamp1 vdd vss vthr ramp1 ipre1 idis1 idly1 clr1_i pre1_i dis1_i sel1_i ext1_i cp1 cn1 tdone1 fogtick_sampler
+xsamp2 vdd vss vthr ramp2 ipre2 idis2 idly2 clr2_i pre2_i dis2_i sel2_i ext2_i cp2 cn2 tdone2 fogtick_sampler
+xcaps ramp1 ramp2 cn1 cn2 vss fogtick_capacitors
 xcmp1 vdd vss cp1 cn1 icmp1 cout1 fogtick_comparator
 xcmp2 vdd vss cp2 cn2 icmp2 cout2 fogtick_comparator
 
@@ -57,7 +58,8 @@ cwidis1 idis1 vss 8f
 cwidis2 idis2 vss 8f
 cwipre1 ipre1 vss 8f
 cwipre2 ipre2 vss 8f
-cwidly idly vss 10f
+cwidly1 idly1 vss 10f
+cwidly2 idly2 vss 10f
 cwicmp1 icmp1 vss 8f
 cwicmp2 icmp2 vss 8f
 cwcp1 cp1 vss 5f

@@ -1,12 +1,5 @@
-* fogtick_ramp: twin ramp capacitors, reset switches and three-way steering of the ramp current
+* fogtick_ramp: ramp reset switches and three-way steering of the ramp current
 .subckt fogtick_ramp vdd vss iramp chg1 chg2 rst1 rst2 ramp1 ramp2
-
-* ramp capacitors, 2 x 29.5 um squares each, 3.5 pF at typical
-* same unit as the hold capacitors, so that discharge and ramp slopes track
-xc1a ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
-xc1b ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
-xc2a ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
-xc2b ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * steering, the ramp source never stops
 * minimum W keeps the channel charge near 1 fC, 0.3 mV on 3.5 pF
@@ -24,7 +17,9 @@ xnn1 park chg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xnn2 park chg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset switches
-* L = 0.5 holds off-state leakage far below the 100 nA ramp at ff_hot; 1 kohm class still empties 3.5 pF in 100 ns
-xr1 ramp1 rst1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 ramp2 rst2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L = 0.5 holds off-state leakage far below the 100 nA ramp at ff_hot. Minimum W
+* keeps the channel charge left on the ramp under 0.5 mV; a few kohm still
+* empties 3.5 pF well inside the half period that the reset lasts.
+xr1 ramp1 rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2 ramp2 rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends fogtick_ramp

@@ -1,9 +1,5 @@
-* fogtick_sampler: hold capacitor, its clear, precharge and discharge steering, input selector and precharge timer
+* fogtick_sampler: hold-node clear, precharge and discharge switches, input selector and precharge timer
 .subckt fogtick_sampler vdd vss vthr ramp ipre idis idly clr pre dis sel ext cp cn done
-
-* hold capacitor, the same 2 x 29.5 um MIM squares as a ramp
-xch1 cn vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
-xch2 cn vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * clear to vss
 * L = 0.5 keeps leakage off the held V_comp at ff_hot
@@ -29,12 +25,17 @@ xip2 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xin2 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge timer
-* x is held at vdd while ext is low, then idly (I_ref/4) empties it
-* a 3 um MIM square plus the starved gates gives 1.38 us at tt and 1.8 V, well above the comparator delay
+* x is held at vdd while ext is low, then idly (about I_ref/2) empties it
+* a 2 um MIM square plus the starved gates puts the timer between the slowest
+* comparator fall and the length that keeps a compensation under 75 % of a half period
 xtr x ext vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xts x ext idly vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xct1 x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xct1 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* timer sink parking
+* The sink draws from vdd while ext is low, so its drain stays up and the
+* timer starts without sharing charge with it.
+xtk idly ext vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * starved first inverter
 * L = 2 holds the crowbar current to a few hundred nA while x crosses mid-rail slowly

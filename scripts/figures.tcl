@@ -84,6 +84,7 @@ proc figures::report {bench values} {
             set reference [bench_frequency $values t27]
             set others [list [bench_frequency $values t0] [bench_frequency $values t70]]
             puts "drift_pct = [format %.4f [worst_deviation_pct $reference $others]]"
+            puts "f27_err_pct = [format %.4f [error_pct $reference]]"
         }
         line {
             set frequencies {}

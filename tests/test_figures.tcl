@@ -53,7 +53,7 @@ test report-calibrate {typical calibration log} -body {
 
 test report-drift {the 0 C run is furthest from 27 C} -body {
     figures::report drift [figures::read_log [file join $cases drift_unequal.log]]
-} -output "drift_pct = 1.6667\n"
+} -output "drift_pct = 1.6667\nf27_err_pct = 0.0576\n"
 
 test report-garbled {a value that is not a number fails} -body {
     figures::report drift [figures::read_log [file join $cases drift_garbled.log]]

@@ -7,7 +7,7 @@ vgnd vss 0 0
 vlp lp vss 0
 vblk vdd vddb 0
 
-xbias vddb vss rtb lp vthr iramp idis1 idis2 ipre1 ipre2 icmp1 icmp2 idly fogtick_bias
+xbias vddb vss rtb lp vthr iramp idis1 idis2 ipre1 ipre2 icmp1 icmp2 idly1 idly2 fogtick_bias
 vref rtb rt 0
 
 * Trim at code 54, each t pin takes the inverted bit
@@ -32,8 +32,9 @@ xlp2 ipre2 ipre2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 vpc1 icmp1 lc1 0
 xlc1 lc1 lc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlc2 icmp2 icmp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vpy ly idly 0
+vpy ly idly1 0
 xly ly ly vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xly2 idly2 idly2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt1 vss vthr vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt2 vss vthr vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

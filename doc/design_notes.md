@@ -31,3 +31,15 @@ The reset review bench was first called `reset`, which is the bench that the loc
 
 ## The gate-level logic does not run the oscillator on transistors (open)
 The supply row needs the logic as kit cells on transistors. The netlist that Yosys writes (580 cells) passes the whole logic testbench in Icarus against the kit's Verilog cell models, so it is functionally right. On transistors, in a closed loop with a behavioural plant, it resets and releases the clear and then stops before the first ramp: with a 10 ns step the discharge flip-flop never sets, with a 1 ns step a dfstp_1 clocked by c1 follows its D input while c1 is low, and with gear integration the run flip-flop never starts the ramp. Each of those runs took 11 to 15 minutes for 3 to 8 us. The cause is not found yet. Glitches are the first suspect, ahead of a numerical effect. Several flip-flops of the phase control are clocked by gates of other flip-flop outputs (arm_clock is done1 & done2 & c1 & c2, and both_held is a gate of two XORs of hold and phase), and skew between those inputs can make a clock pulse that the zero-delay RTL model never shows. If that is the cause, it would fail on silicon too, and the phase control needs hazard-free clocks. The same netlist also passes the whole testbench in Icarus with the kit's cell models at a unit delay of 1 ns per cell, which shows no such pulse. Equal cell delays hide skew between paths of equal depth, though, so that run does not rule glitches out. The supply row stays open until this is solved. In the meantime benches/review/supply_core.sp measures the analog core with the logic through d_cosim (0.768 uA at tt), which leaves about 1 uA for the logic's roughly 6 nA of leakage and its switching.
+
+## The ramp mirror set most of the untrimmed spread
+The mismatch run spread the 27 C frequency at code 54 from -2.9 % to +4.2 %, which the trim range could not hold at the crossings. A bias-only deck run once with ten mismatch samples at tt (not kept) put the spread of iramp/I_ref at 3.0 % (sigma) and that of V_thr/V_ref at about 0.25 %, so the ramp mirror was the cause. Its fingers ran near weak inversion at 8 um² each. The matched mirror units (diode, load, ramp source and threshold source) went from 1/8 to 2/16 at the same W/L, and the same deck then gave 1.4 %. The threshold source has to use the same unit, because with the old unit beside the new diode V_thr/V_ref moved from 0.914 to 0.932.
+
+## The precharge ran at 6.5 times the discharge current
+The precharge sources were single 32/8 devices on the mirror gate, and bias_dc at ss_cold read 680 nA of precharge against 104 nA of discharge. A compensation lasts about (1 + r) times the precharge time, so the extra current lengthened every compensation by a third. Sixteen fingers at the mirror's W/L but of 1/8 size gave 4.8 times, because the short fingers carry more current. Sixteen copies of the 2/16 unit give 3.997 times at tt.
+
+## Compensations overran the half period at ff_hot
+Once the timer sinks were parked at vdd, the sink's drain capacitance discharged together with the timer node and the timer grew to 2.0 us at ff_hot. With the precharge at 6.5 times, side 1's discharge ended 0.1 us after side 2's ramp, so every other half period restarted from a cleared hold and the drift bench at tt found no ninth edge at 70 C. The timer sinks now carry about I_ref/2 and the timer capacitor is a 2 um MIM square. The compensation bench gives 0.78 to 0.94 us of timer and a compensation of 27 % (ss_cold) to 52 % (ff_hot) of the half period at code 54, and 32 % to 56 % with lp set.
+
+## The first compensation sampled a rising threshold at ss_cold
+With the shorter timer the clear after reset ended 8.9 us after release, while V_thr was still at 0.17 V. The mirror gate takes tens of microseconds to slew at start-up, and V_thr follows it. Side 2 held 0.22 V, where its comparator's tail has no headroom, so the comparator never fell and ramp 2 never ended. The timer sinks are now fingers of the V_thr diode's unit (five each, about 5/11 I_ref), so a timer cannot finish, and the clear cannot end, before V_thr is up.
