@@ -23,7 +23,7 @@ test: all layout
 	$(MAKE) pending
 
 # own tests: bench figure arithmetic and the logic testbench
-own-tests: ctrl-test
+own-tests: ctrl-test ctrl-gate-test
 	tclsh tests/test_figures.tcl
 	tclsh tests/test_results_table.tcl
 
@@ -38,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 # design-review benches; they gate nothing
-REVIEW_BENCHES := trim comparator_mode bias_dc reset_holds supply_core
+REVIEW_BENCHES := trim comparator_mode compensation bias_dc reset_holds supply_core supply_steps
 review: all
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \

@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
 They worked concrete cases through it by hand and from the kit's model files, without simulation.
 A second reading of the plan later added the cases S1 to S5.
 Every case below changed the design, and each names the bench or run that covers it.
-Every result is from the schematic, because the core is not drawn yet. The benches were run with `signoff sim` at the corners named, and the logic cases with the Icarus testbench in rtl/tb.
+The results in the first table are from the schematic, before the core was drawn. The benches were run with `signoff sim` at the corners named, and the logic cases with the Icarus testbench in rtl/tb.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +86,61 @@ Every result is from the schematic, because the core is not drawn yet. The bench
      - Fine segments of another material than the coarse ones leave gaps at carries when the two materials skew apart.
      - All seven switched segments are res_high_po. res_generic_po sits in the fixed part, where a skew only shifts the whole curve.
      - trim bench, step at every carry. Widest step 1.091 LSB (at 63 to 64, ss_cold). The skew between the two materials only moves the fixed part, so it was not simulated separately.
+
+Second review
+-------------
+
+The first whole circuit was read again after it had run, from its netlists and waveforms, and the changed parts of the plan were read by a reviewer with no part in it.
+The cases R10 to R17 came from that round.
+Unless a row says otherwise, its results are from whole-circuit or block benches in which the comparator, sampler, ramp switches and capacitor array are the extracted layout and the bias and trim resistor are the schematic, run with `signoff sim` on commit 040a020 or later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it showed
+   * - R10
+     - high
+     - The phase control did not run as kit cells on transistors. An and4 of c1, c2, done1 and done2 clocked flip-flops whose outputs ended that clock within the loop's own gate delays, and three clock or reset nets came from gates with XOR inputs. Whether the clock started depended on ngspice's largest step.
+     - The phase control was rewritten so that every clock, set and reset pin sees c1, c2, done1, done2, a flip-flop output or one kept kit and/or/nor gate, and every done stays high until a later event ends it. A gate-level run in Icarus with a random transport delay per cell (0.1 to 2.4 ns, seeds 1 to 3) checks the netlist rule, pulses under 2 ns on those nets, data changes within 1 ns of a clock edge and the event order against the RTL.
+     - ``make ctrl-gate-test``: seeds 2 and 3 pass with 8956 events equal to the RTL's. Seed 1 flags skip2_timer changing 0.997 ns after its clock edge and stays a listed miss. Not closed on transistors: the supply bench and supply_steps still find no clock edge at either step, because the logic stops at the first done of a compensation (doc/design_notes.md), so the supply row has no figure.
+   * - R11
+     - medium
+     - Both precharge timers shared one sink, whose drain fell to vss between uses, so each timer started by sharing charge with it and ran short by an amount that moved with supply.
+     - One sink per sampler (idly1, idly2), parked at vdd through a PMOS while ext is low. The sinks are fingers of the V_thr diode's unit, so the timers cannot finish before V_thr is up (doc/design_notes.md).
+     - compensation bench, timer length: 0.83 us at ss_cold (1.4 V), 0.93 us at tt (1.8 V) and 1.02 us at ff_hot (1.95 V), and 0.61 to 1.67 us over the crossings.
+   * - R12
+     - medium
+     - A timer bounded only from below lets the compensation fill the other side's ramp at ff_hot, after which every compensation restarts.
+     - Precharge is exactly four mirror units (3.997 times the discharge current in bias_dc at tt). The timer runs on about I_ref/2 into a 2 um MIM square and the starved gates.
+     - compensation bench at three corners, lp low and high, at code 54. The compensation takes 32 % and 39 % of the half period at ss_cold, 43 % and 52 % at tt, and 55 % and 64 % at ff_hot (limit 75 %). At ss_cold with lp set, ext rises 0.62 us after the ramp ends, precharge crossing included, against a timer of 0.84 us.
+   * - R13
+     - medium
+     - The plan said both that precharge runs only while the comparator is high and that it stays on for a timer length after the comparator falls.
+     - One order: precharge starts if the comparator is high when compensation begins, ext rises when it falls, discharge starts at done, and a comparator already low at the begin goes straight to discharge.
+     - Logic testbench case with the comparator low when its compensation begins, on both sides (66 checks pass). compensation bench: the order holds at three corners with lp low and high.
+   * - R14
+     - high
+     - With the passives against the transistors the search ended at codes 124 and 13, and the mismatch spread of about 3 % (sigma) at a fixed code needed 10 % more range on either side.
+     - Both. The matched mirror units went from 1/8 to 2/16, and the trim now covers R = R_t·(0.62 + 0.00709·code), 0.62 to 1.52 of R_t.
+     - Crossings (doc/crossings.md): final codes 16 to 94. Mismatch run on the extracted core: 27 C frequency at code 54 spread with a sigma of 1.4 %, so a three-sigma die at the crossings ends at least 12 codes from either end. trim bench: monotonic, steps 0.982 to 1.088 LSB over the corners and crossings.
+   * - R15
+     - medium
+     - The four capacitors could not form one common-centroid array while their units sat in three leaves.
+     - fogtick_capacitors, eight 29.5 um units as ramp1 ramp2 cn2 cn1 over cn1 cn2 ramp2 ramp1, with 2 um dummy strips on vss and equal m4 tracks between vss shields.
+     - signoff/fogtick_capacitors.toml: LVS match, zero DRC errors, hold to ramp ratio error 0 % at three corners (limit ±0.5 %). The unit-map fault (one capacitor with three units) fails LVS.
+   * - R16
+     - low
+     - Crossings planned before the capacitor leaf, the second timer sink and the timer window would have tested circuits that no longer exist.
+     - The crossings ran after those changes, on the drawn and extracted core.
+     - `make crossings` on commit 040a020. Every block worked at every crossing and no row was missed.
+   * - R17
+     - low
+     - A results table copied by hand can fall behind the run it names.
+     - scripts/results_table.tcl writes the README's table from a run's spec/values.csv and the locked limits, and names the run.
+     - tests/test_results_table.tcl; the README table of the last CI run.
+

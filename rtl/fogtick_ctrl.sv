@@ -31,10 +31,10 @@ module fogtick_ctrl (
   output logic [6:0] trim
 );
 
-  logic restart;
+  logic restart_n;
 
   fogtick_ctrl_phase u_phase (
-    .rst_n(rst_n), .restart(restart),
+    .rst_n(rst_n), .restart_n(restart_n),
     .c1(c1), .c2(c2), .done1(done1), .done2(done2),
     .chg1(chg1), .chg2(chg2), .rst1(rst1), .rst2(rst2),
     .clr1(clr1), .clr2(clr2), .pre1(pre1), .pre2(pre2),
@@ -44,7 +44,7 @@ module fogtick_ctrl (
 
   fogtick_ctrl_search u_search (
     .rst_n(rst_n), .ref_clk(ref_clk), .trim_load(trim_load), .trim_in(trim_in),
-    .osc(clk_out), .restart(restart),
+    .osc(clk_out), .restart_n(restart_n),
     .cal_done(cal_done), .cal_err(cal_err), .trim(trim)
   );
 

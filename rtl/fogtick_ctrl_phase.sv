@@ -1,12 +1,14 @@
 // The phase control has no clock of its own. Every flip-flop is clocked by a
-// comparator output, a precharge timer or a gate of flip-flop outputs, and
-// live holds the state flip-flops in reset after rst_n, a restart or a late
-// compensation until the clear is over. The half-period end and the hold of
-// the compensating side each pass through one flip-flop and one matched stage,
-// so the logic delay cancels together with the comparator delay.
+// comparator (c1, c2) or a timer (done1, done2), and every reset is a
+// flip-flop output or one kept kit gate of them, so no clock or reset net can
+// carry a pulse made by skew between gate inputs. A timer's done stays high
+// until a later, separate event ends it. Reset and a late compensation start
+// the same sequence: both holds are cleared for two timer lengths, the side
+// that is not next to ramp compensates first, then the other one, which then
+// ramps.
 module fogtick_ctrl_phase (
   input  logic rst_n,
-  input  logic restart,
+  input  logic restart_n,
   input  logic c1,
   input  logic c2,
   input  logic done1,
@@ -28,126 +30,262 @@ module fogtick_ctrl_phase (
   output logic clk_out
 );
 
-  logic armed, arm_clock, arm_reset_n;
-  logic run, both_held;
-  logic phase1, phase2;
-  logic hold1, hold2;
-  logic discharge1, discharge2;
-  logic discharge1_reset_n, discharge2_reset_n;
-  logic late1_request, late2_request, late1_acknowledge, late2_acknowledge;
-  logic live;
-  logic open1, open2;
-  logic ramp1, ramp2;
+  logic reset_n, clear_n;
+  logic late1, late2, late1_taken_n, late2_taken_n, late1_taken, late2_taken, late2_step;
+  logic late1_active, late2_active;
+  logic clear_end1, clear_end2, second1, second2, run1, run2, run, live;
+  logic enable1, enable2;
+  logic phase1, phase2, turn1, turn2, ramping1, ramping2, clock;
+  logic cross1, cross2, toggle1, toggle2, base1, base2, skip1, skip2;
+  logic start1_timer, start1_hold, start2_timer, start2_hold, start1, start2;
+  logic skip1_timer, skip1_hold, skip2_timer, skip2_hold;
+  logic discharging1, discharging2, held1, held2, precharging1, precharging2;
+  logic hold1_now, hold2_now;
+  logic ramp1, ramp2, discharge1, discharge2;
+  logic ext1_restart, ext2_restart, ext1_gated, ext2_gated;
+  logic ext1_clear, ext2_clear, ext1_cleared, ext2_cleared;
 
-  // Start sequence
-  // The clear keeps ext1 and ext2 high, so the timers give both a minimum
-  // clear time and a clean edge to arm on when c1 and c2 are already high.
-  assign arm_clock   = done1 & done2 & c1 & c2;
-  assign arm_reset_n = rst_n & ~restart;
-
-  always_ff @(posedge arm_clock or negedge arm_reset_n)
-    if (!arm_reset_n) armed <= 1'b0;
-    else              armed <= 1'b1;
+  // Resets
+  // reset_n holds everything. clear_n restarts the compensations and the
+  // sequence but keeps the phase pair, so the side whose turn it was ramps next.
+  fogtick_ctrl_keep_and2 u_reset (.a(rst_n), .b(restart_n), .y(reset_n));
+  fogtick_ctrl_keep_nor2 u_clear (.a(late1), .b(late2), .y(clear_n));
 
   // Late compensation
-  // The other side's ramp has ended while this side is still open. Each late
-  // event toggles a request flip-flop and the next arm edge copies it into an
-  // acknowledge flip-flop, so the restart holds until the clear is over and
-  // no reset loop is needed.
-  always_ff @(posedge c2 or negedge rst_n)
-    if (!rst_n) late1_request <= 1'b0;
-    else        late1_request <= late1_request ^ (ramp2 & open1);
+  // late1 is side 1 still open when side 2's ramp ends, and late2 the mirror
+  // case. Each data input holds its value across the clock edge: side 2 stays
+  // held through that edge when side 1 is open. Reset sets late1, so power-up runs the late1 sequence. Each is taken
+  // back on the first done of the other side's timer, which runs during the
+  // clear, and may be set again after that timer's next done.
+  fogtick_ctrl_keep_dfbbp u_late1 (
+    .clk(c2), .d(late1 | (run & held2 & ~held1)), .set_n(reset_n), .reset_n(late1_taken_n),
+    .q(late1)
+  );
 
-  always_ff @(posedge c1 or negedge rst_n)
-    if (!rst_n) late2_request <= 1'b0;
-    else        late2_request <= late2_request ^ (ramp1 & open2);
+  always_ff @(posedge c1 or negedge late2_taken_n)
+    if (!late2_taken_n) late2 <= 1'b0;
+    else                late2 <= late2 | (run & held1 & ~held2);
 
-  always_ff @(posedge arm_clock or negedge rst_n)
-    if (!rst_n) begin
-      late1_acknowledge <= 1'b0;
-      late2_acknowledge <= 1'b0;
+  fogtick_ctrl_keep_dfsbp u_late1_taken (
+    .clk(done2), .d(~late1), .set_n(reset_n), .q(late1_taken_n), .q_n(late1_taken)
+  );
+
+  fogtick_ctrl_keep_dfrbp u_late2_taken (
+    .clk(done1), .d(~late2), .reset_n(reset_n), .q(late2_taken_n), .q_n(late2_taken)
+  );
+
+  // A sequence is active from its late flip-flop to the end of its taken
+  // flip-flop. Each kept gate sees taken rise one cell before late falls, so
+  // it does not drop at that step. late2_taken is also high from reset to the
+  // first done1, which belongs to the late1 sequence, so it is masked there.
+  fogtick_ctrl_keep_or2 u_late1_active (.a(late1), .b(late1_taken), .y(late1_active));
+  fogtick_ctrl_keep_or2 u_late2_active (.a(late2), .b(late2_taken), .y(late2_active));
+
+  assign late2_step = late2_taken & ~late1_active;
+
+  // Start sequence
+  // late1: timer 2 runs, then timer 1 (late1_taken), then side 2 compensates
+  // (clear_end1), then side 1 (second2), then side 1 ramps (run1).
+  // late2 is the same with the sides swapped.
+  assign hold1_now = enable1 & discharging1 & ~held1;
+  assign hold2_now = enable2 & discharging2 & ~held2;
+
+  always_ff @(posedge done1 or negedge clear_n)
+    if (!clear_n) clear_end1 <= 1'b0;
+    else          clear_end1 <= clear_end1 | late1_taken;
+
+  always_ff @(posedge done2 or negedge clear_n)
+    if (!clear_n) clear_end2 <= 1'b0;
+    else          clear_end2 <= clear_end2 | late2_step;
+
+  always_ff @(posedge c2 or negedge clear_n)
+    if (!clear_n) second2 <= 1'b0;
+    else          second2 <= second2 | (clear_end1 & hold2_now);
+
+  always_ff @(posedge c1 or negedge clear_n)
+    if (!clear_n) second1 <= 1'b0;
+    else          second1 <= second1 | (clear_end2 & hold1_now);
+
+  always_ff @(posedge c1 or negedge clear_n)
+    if (!clear_n) run1 <= 1'b0;
+    else          run1 <= run1 | (second2 & hold1_now);
+
+  always_ff @(posedge c2 or negedge clear_n)
+    if (!clear_n) run2 <= 1'b0;
+    else          run2 <= run2 | (second1 & hold2_now);
+
+  assign run     = run1 | run2;
+  assign live    = clear_end1 | clear_end2;
+  assign enable1 = second2 | clear_end2;
+  assign enable2 = clear_end1 | second1;
+
+  // First compensation after a clear
+  // It begins with precharge if its comparator is high and with the discharge
+  // if it is low. Each begin event sets exactly one of a start and a skip
+  // flip-flop, so precharge and discharge cannot both move at the begin.
+  always_ff @(posedge done2 or negedge clear_n)
+    if (!clear_n) begin
+      start1_timer <= 1'b0;
+      skip1_timer  <= 1'b0;
     end else begin
-      late1_acknowledge <= late1_request;
-      late2_acknowledge <= late2_request;
+      start1_timer <= start1_timer | (late2_step & ~clear_end2 & c1);
+      skip1_timer  <= skip1_timer | (late2_step & ~clear_end2 & ~c1);
     end
 
-  assign live = armed & ~(late1_request ^ late1_acknowledge)
-                      & ~(late2_request ^ late2_acknowledge);
+  always_ff @(posedge c2 or negedge clear_n)
+    if (!clear_n) begin
+      start1_hold <= 1'b0;
+      skip1_hold  <= 1'b0;
+    end else begin
+      start1_hold <= start1_hold | (clear_end1 & hold2_now & ~second2 & c1);
+      skip1_hold  <= skip1_hold | (clear_end1 & hold2_now & ~second2 & ~c1);
+    end
 
-  assign clr1 = ~live;
-  assign clr2 = ~live;
+  always_ff @(posedge done1 or negedge clear_n)
+    if (!clear_n) begin
+      start2_timer <= 1'b0;
+      skip2_timer  <= 1'b0;
+    end else begin
+      start2_timer <= start2_timer | (late1_taken & ~clear_end1 & c2);
+      skip2_timer  <= skip2_timer | (late1_taken & ~clear_end1 & ~c2);
+    end
 
-  assign both_held = ~open1 & ~open2;
+  always_ff @(posedge c1 or negedge clear_n)
+    if (!clear_n) begin
+      start2_hold <= 1'b0;
+      skip2_hold  <= 1'b0;
+    end else begin
+      start2_hold <= start2_hold | (clear_end2 & hold1_now & ~second1 & c2);
+      skip2_hold  <= skip2_hold | (clear_end2 & hold1_now & ~second1 & ~c2);
+    end
 
-  always_ff @(posedge both_held or negedge live)
-    if (!live) run <= 1'b0;
-    else       run <= 1'b1;
+  assign start1 = start1_timer | start1_hold | run;
+  assign start2 = start2_timer | start2_hold | run;
+  assign skip1  = (skip1_timer | skip1_hold) & ~run;
+  assign skip2  = (skip2_timer | skip2_hold) & ~run;
 
   // Phase pair
-  // Side 1 ramps while phase1 equals phase2. Each side toggles its own
-  // flip-flop at the end of its ramp, so clk_out never glitches.
-  always_ff @(posedge c1 or negedge live)
-    if (!live)    phase1 <= 1'b0;
-    else if (run) phase1 <= ~phase2;
+  // Side 1 ramps while phase1 equals phase2. A side toggles its own flip-flop
+  // at the end of its ramp, so clk_out never glitches.
+  assign turn1    = ~(phase1 ^ phase2);
+  assign turn2    = phase1 ^ phase2;
+  assign ramping1 = run & turn1 & held1;
+  assign ramping2 = run & turn2 & held2;
 
-  always_ff @(posedge c2 or negedge live)
-    if (!live)    phase2 <= 1'b0;
-    else if (run) phase2 <= phase1;
+  always_ff @(posedge c1 or negedge reset_n)
+    if (!reset_n) phase1 <= 1'b0;
+    else          phase1 <= ramping1 ? ~phase2 : phase1;
 
-  assign clk_out = phase1 ^ phase2;
+  always_ff @(posedge c2 or negedge reset_n)
+    if (!reset_n) phase2 <= 1'b0;
+    else          phase2 <= ramping2 ? phase1 : phase2;
+
+  // Reset moves both phase flip-flops, so clk_out passes a kept gate on reset_n.
+  assign clock = phase1 ^ phase2;
+
+  fogtick_ctrl_keep_and2 u_clock (.a(reset_n), .b(clock), .y(clk_out));
 
   // Compensation of side 1
-  // hold1 copies phase1 at the hold, so side 1 is open (not held) from the end
-  // of its ramp until c1 rises at the end of the discharge. It starts open.
-  assign discharge1_reset_n = live & ~ramp1;
+  // Each side steps through four states, one bit at a time: precharge
+  // (held1 and discharging1 low), discharge, held, ramping. The ramp end
+  // begins the next precharge, unless side 2 is late, when the side stays
+  // held until the restart clears it. cross1 starts the timer when c1 falls and stays
+  // up until c1 falls at the start of the next ramp, so that event ends done1.
+  // No data input here depends on a flip-flop of its own clock in a way that
+  // changes it just after the edge, because the comparator and timer edges
+  // are slower than a clock tree's.
+  assign discharging1 = (toggle1 ^ base1) | skip1;
+  assign precharging1 = enable1 & start1 & ~held1 & ~discharging1;
 
-  always_ff @(posedge done1 or negedge discharge1_reset_n)
-    if (!discharge1_reset_n) discharge1 <= 1'b0;
-    else                     discharge1 <= 1'b1;
+  always_ff @(negedge c1 or negedge clear_n)
+    if (!clear_n) cross1 <= 1'b0;
+    else          cross1 <= precharging1;
 
-  always_ff @(posedge c1 or negedge live)
-    if (!live)           hold1 <= 1'b1;
-    else if (discharge1) hold1 <= phase1;
+  always_ff @(posedge done1 or negedge clear_n)
+    if (!clear_n) toggle1 <= 1'b0;
+    else          toggle1 <= (enable1 & cross1) ? ~base1 : toggle1;
 
-  assign open1 = hold1 ^ phase1;
-  assign pre1  = live & open1 & ~discharge1;
-  assign ext1  = (rst_n & ~live) | (pre1 & ~c1);
+  always_ff @(negedge c1 or negedge clear_n)
+    if (!clear_n) base1 <= 1'b0;
+    else          base1 <= held1 ? toggle1 : base1;
+
+  always_ff @(posedge c1 or negedge clear_n)
+    if (!clear_n) held1 <= 1'b0;
+    else          held1 <= ramping1 ? held1 & ~held2 : (held1 | hold1_now);
 
   // Compensation of side 2
-  assign discharge2_reset_n = live & ~ramp2;
+  assign discharging2 = (toggle2 ^ base2) | skip2;
+  assign precharging2 = enable2 & start2 & ~held2 & ~discharging2;
 
-  always_ff @(posedge done2 or negedge discharge2_reset_n)
-    if (!discharge2_reset_n) discharge2 <= 1'b0;
-    else                     discharge2 <= 1'b1;
+  always_ff @(negedge c2 or negedge clear_n)
+    if (!clear_n) cross2 <= 1'b0;
+    else          cross2 <= precharging2;
 
-  always_ff @(posedge c2 or negedge live)
-    if (!live)           hold2 <= 1'b0;
-    else if (discharge2) hold2 <= ~phase2;
+  always_ff @(posedge done2 or negedge clear_n)
+    if (!clear_n) toggle2 <= 1'b0;
+    else          toggle2 <= (enable2 & cross2) ? ~base2 : toggle2;
 
-  assign open2 = ~(hold2 ^ phase2);
-  assign pre2  = live & open2 & ~discharge2;
-  assign ext2  = (rst_n & ~live) | (pre2 & ~c2);
+  always_ff @(negedge c2 or negedge clear_n)
+    if (!clear_n) base2 <= 1'b0;
+    else          base2 <= held2 ? toggle2 : base2;
+
+  always_ff @(posedge c2 or negedge clear_n)
+    if (!clear_n) held2 <= 1'b0;
+    else          held2 <= ramping2 ? held2 & ~held1 : (held2 | hold2_now);
+
+  // Timer starts
+  // The clear runs one timer at a time, each ended by the next event of the
+  // sequence, never by its own done.
+  assign ext1_restart = (late1_taken | clear_end1) & ~second2;
+  assign ext2_restart = (late2_step | clear_end2) & ~second1;
+
+  assign ext1_clear = late2_active & ~late1_active & ~clear_end2;
+  assign ext2_clear = late1_active & ~clear_end1;
+
+  assign ext1 = cross1 | ext1_gated | ext1_cleared;
+  assign ext2 = cross2 | ext2_gated | ext2_cleared;
+
+  // Gated outputs
+  // reset_n and clear_n each change before any flip-flop they reset, so a
+  // kept gate with both on its inputs holds its output still while those
+  // resets settle. The clear timers take reset_n alone, because clear_n is
+  // low while they run.
+  fogtick_ctrl_keep_and3 u_ext1 (.a(reset_n), .b(clear_n), .c(ext1_restart), .y(ext1_gated));
+  fogtick_ctrl_keep_and3 u_ext2 (.a(reset_n), .b(clear_n), .c(ext2_restart), .y(ext2_gated));
+  fogtick_ctrl_keep_and2 u_ext1_clear (.a(reset_n), .b(ext1_clear), .y(ext1_cleared));
+  fogtick_ctrl_keep_and2 u_ext2_clear (.a(reset_n), .b(ext2_clear), .y(ext2_cleared));
+  fogtick_ctrl_keep_and3 u_pre1 (.a(reset_n), .b(clear_n), .c(precharging1), .y(pre1));
+  fogtick_ctrl_keep_and3 u_pre2 (.a(reset_n), .b(clear_n), .c(precharging2), .y(pre2));
 
   // Matched outputs
+  // The hold and the next ramp start each pass one flip-flop, one match stage
+  // and one gate.
   fogtick_ctrl_match #(.INVERT(1'b1)) u_ramp1 (
-    .enable(run), .a(phase1), .b(phase2), .y(ramp1), .y_n(rst1)
+    .enable(run & held1), .a(phase1), .b(phase2), .y(ramp1), .y_n()
   );
 
   fogtick_ctrl_match #(.INVERT(1'b0)) u_ramp2 (
-    .enable(run), .a(phase1), .b(phase2), .y(ramp2), .y_n(rst2)
+    .enable(run & held2), .a(phase1), .b(phase2), .y(ramp2), .y_n()
   );
 
-  fogtick_ctrl_match #(.INVERT(1'b0)) u_dis1 (
-    .enable(discharge1), .a(hold1), .b(phase1), .y(dis1), .y_n()
+  fogtick_ctrl_match #(.INVERT(1'b1)) u_dis1 (
+    .enable(enable1 & discharging1), .a(held1), .b(1'b0), .y(discharge1), .y_n()
   );
 
   fogtick_ctrl_match #(.INVERT(1'b1)) u_dis2 (
-    .enable(discharge2), .a(hold2), .b(phase2), .y(dis2), .y_n()
+    .enable(enable2 & discharging2), .a(held2), .b(1'b0), .y(discharge2), .y_n()
   );
 
-  assign chg1 = ramp1;
-  assign chg2 = ramp2;
-  assign sel1 = ramp1;
-  assign sel2 = ramp2;
+  fogtick_ctrl_keep_and3 u_chg1 (.a(reset_n), .b(clear_n), .c(ramp1), .y(chg1));
+  fogtick_ctrl_keep_and3 u_chg2 (.a(reset_n), .b(clear_n), .c(ramp2), .y(chg2));
+  fogtick_ctrl_keep_nand3 u_rst1 (.a(reset_n), .b(clear_n), .c(ramp1), .y(rst1));
+  fogtick_ctrl_keep_nand3 u_rst2 (.a(reset_n), .b(clear_n), .c(ramp2), .y(rst2));
+  fogtick_ctrl_keep_and3 u_dis1_gate (.a(reset_n), .b(clear_n), .c(discharge1), .y(dis1));
+  fogtick_ctrl_keep_and3 u_dis2_gate (.a(reset_n), .b(clear_n), .c(discharge2), .y(dis2));
+
+  assign sel1 = chg1;
+  assign sel2 = chg2;
+  assign clr1 = ~live;
+  assign clr2 = ~live;
 
 endmodule

@@ -9,7 +9,7 @@ module fogtick_ctrl_search (
   input  logic       trim_load,
   input  logic [6:0] trim_in,
   input  logic       osc,
-  output logic       restart,
+  output logic       restart_n,
   output logic       cal_done,
   output logic       cal_err,
   output logic [6:0] trim
@@ -107,7 +107,6 @@ module fogtick_ctrl_search (
       state      <= WAIT;
       sync       <= '0;
       ref_seen   <= 1'b0;
-      restart    <= 1'b0;
       cycles     <= '0;
       gap        <= '0;
       edges      <= '0;
@@ -121,12 +120,10 @@ module fogtick_ctrl_search (
     end else begin
       sync     <= {sync[1:0], osc};
       ref_seen <= 1'b1;
-      restart  <= 1'b0;
       gap      <= osc_edge ? 12'd0 : gap + 12'd1;
 
       if (&gap) begin
         // Oscillator stall
-        restart   <= 1'b1;
         err_q     <= 1'b1;
         state     <= WAIT;
         cycles    <= '0;
@@ -193,6 +190,15 @@ module fogtick_ctrl_search (
         endcase
       end
     end
+
+  // Restart
+  // The phase control takes restart_n from the inverted output of this
+  // flip-flop, straight into its reset gate.
+  logic restart;
+
+  fogtick_ctrl_keep_dfrbp u_restart (
+    .clk(gated_clk), .d(&gap), .reset_n(rst_n), .q(restart), .q_n(restart_n)
+  );
 
   // Outputs
   assign trim     = load ? trim_in : code;

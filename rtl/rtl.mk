@@ -1,4 +1,4 @@
-# fogtick_ctrl: d_cosim model, gate-level SPICE view and testbench
+# fogtick_ctrl: d_cosim model, gate-level SPICE view, testbench and gate-level run
 # Run from the project root, alone (make -f rtl/rtl.mk) or included by the project Makefile.
 
 ctrl_saved_goal := $(.DEFAULT_GOAL)
@@ -12,7 +12,7 @@ YOSYS       ?= yosys
 IVERILOG    ?= iverilog
 VVP         ?= vvp
 
-.PHONY: ctrl ctrl-cosim ctrl-cells ctrl-test
+.PHONY: ctrl ctrl-cosim ctrl-cells ctrl-test ctrl-gate-test
 
 ctrl: ctrl-cosim ctrl-cells ctrl-test
 
@@ -43,6 +43,12 @@ $(CTRL_BUILD)/fogtick_ctrl_tb.vvp: $(CTRL_RTL) $(CTRL_TB)
 ctrl-test: $(CTRL_BUILD)/fogtick_ctrl_tb.vvp
 	$(VVP) -n $< | tee $(CTRL_BUILD)/fogtick_ctrl_tb.log
 	tail -1 $(CTRL_BUILD)/fogtick_ctrl_tb.log | grep -q ' 0 failed$$'
+
+# Gate-level run: the monitors' own known answers first, then the delayed
+# netlist against the RTL at three delay seeds.
+ctrl-gate-test: $(CTRL_BUILD)/fogtick_ctrl_cells.spice
+	tclsh tests/test_gate_monitor.tcl
+	tclsh scripts/gate_test.tcl
 
 ifneq ($(ctrl_saved_goal),)
 .DEFAULT_GOAL := $(ctrl_saved_goal)

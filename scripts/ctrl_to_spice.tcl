@@ -15,7 +15,7 @@ set sources    [lsort [glob rtl/fogtick_ctrl*.sv]]
 # The matched output stages stay separate until every module is mapped, so abc
 # gives each copy the same cells.
 read_liberty -lib $liberty
-read_slang {*}$sources --top fogtick_ctrl --keep-hierarchy
+read_slang {*}$sources --top fogtick_ctrl --keep-hierarchy -D SYNTHESIS
 hierarchy -check -top fogtick_ctrl
 synth -top fogtick_ctrl -flatten
 # Power-management (lpflow) cells are kept out of the logic.
@@ -29,6 +29,8 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 check -assert
+# Verilog and JSON views get the same cell and net names.
+yosys rename -enumerate
 tee -o $out_dir/fogtick_ctrl_cells.stat stat -liberty $liberty
 write_verilog -noattr $out_dir/fogtick_ctrl_cells.v
 write_json $out_dir/fogtick_ctrl_cells.json

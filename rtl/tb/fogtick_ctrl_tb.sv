@@ -27,10 +27,10 @@ module fogtick_ctrl_tb;
 
   real    target = 54.0;
   real    ramp1 = 0.0, ramp2 = 0.0, hold1 = 0.0, hold2 = 0.0;
-  real    ext1_since = -1.0, ext2_since = -1.0;
+  real    timer1 = 0.0, timer2 = 0.0;
   real    release_time = 0.0;
   logic   bias_up = 1'b0;
-  logic   stuck1 = 1'b0;
+  logic   stuck1 = 1'b0, stuck2 = 1'b0;
   logic   raw1 = 1'b0, raw2 = 1'b0;
   int     conflicts = 0;
   int     failures = 0;
@@ -58,18 +58,22 @@ module fogtick_ctrl_tb;
     plus1 = sel1 ? ramp1 : V_THR;
     plus2 = sel2 ? ramp2 : V_THR;
     raw1 = bias_up && !stuck1 && (plus1 > hold1);
-    raw2 = bias_up && (plus2 > hold2);
+    raw2 = bias_up && !stuck2 && (plus2 > hold2);
 
-    if (!ext1) ext1_since = -1.0; else if (ext1_since < 0.0) ext1_since = $realtime;
-    if (!ext2) ext2_since = -1.0; else if (ext2_since < 0.0) ext2_since = $realtime;
-    done1 = ext1 && ($realtime - ext1_since >= T_TIMER);
-    done2 = ext2 && ($realtime - ext2_since >= T_TIMER);
+    // The timer sinks come from the bias, so a timer only runs once it is up.
+    if (!ext1) timer1 = 0.0; else if (bias_up) timer1 = timer1 + STEP;
+    if (!ext2) timer2 = 0.0; else if (bias_up) timer2 = timer2 + STEP;
+    done1 = ext1 && (timer1 >= T_TIMER);
+    done2 = ext2 && (timer2 >= T_TIMER);
 
     if ((chg1 && chg2) || (chg1 && rst1) || (chg2 && rst2) || (sel1 != chg1) || (sel2 != chg2) ||
-        (pre1 && dis1) || (pre2 && dis2) || (clr1 != clr2) ||
-        (!clr1 && ((ext1 && !pre1) || (ext2 && !pre2))))
+        (pre1 && dis1) || (pre2 && dis2) || (clr1 != clr2))
       conflicts++;
   end
+
+  // A timer starts only at a precharge, or during the clear
+  always @(posedge ext1) if (!clr1 && !pre1) conflicts++;
+  always @(posedge ext2) if (!clr2 && !pre2) conflicts++;
 
   // Comparator delay, transport
   always @(raw1) c1 <= #(T_COMP) raw1;
@@ -95,7 +99,13 @@ module fogtick_ctrl_tb;
   int  clk_rises = 0;
   real last_clk_rise = 0.0, clk_period = 0.0;
 
+  int  pre_rises1 = 0, pre_rises2 = 0, ext_rises1 = 0, ext_rises2 = 0;
+
   always @(posedge clr1) if (rst_n) restarts++;
+  always @(posedge pre1) pre_rises1++;
+  always @(posedge pre2) pre_rises2++;
+  always @(posedge ext1) ext_rises1++;
+  always @(posedge ext2) ext_rises2++;
   always @(posedge cal_err) err_rises++;
   always @(posedge clk_out) begin
     clk_period = $realtime - last_clk_rise;
@@ -117,6 +127,7 @@ module fogtick_ctrl_tb;
   task automatic start(input real code_target, input logic load, input logic [6:0] code_in);
     ref_run = 1'b0;
     stuck1 = 1'b0;
+    stuck2 = 1'b0;
     rst_n = 1'b0;
     target = code_target;
     trim_load = load;
@@ -275,6 +286,41 @@ module fogtick_ctrl_tb;
       #200000;
       check("late compensation restart", restarts == 1);
       check_period("late compensation");
+    end
+
+    // Comparator already low when a compensation begins
+    // Side 2 compensates first after reset and side 1 second. Each hold node
+    // is put 0.1 V above V_thr just before its side begins, so its comparator
+    // is low at the begin. That side must skip precharge and timer and
+    // discharge at once, down to the crossing.
+    begin
+      int steps;
+      start(54.0, 1'b1, 7'd54);
+      stuck2 = 1'b1;
+      for (steps = 0; steps < 2000 && clr1; steps++) #10;
+      check("low at begin side 2 clear ended", !clr1);
+      hold2 = V_THR + 0.1;
+      stuck2 = 1'b0;
+      pre_rises1 = 0;
+      pre_rises2 = 0;
+      ext_rises1 = 0;
+      ext_rises2 = 0;
+      #20;
+      check("low at begin side 2 discharge at once", dis2 && !pre2 && !ext2);
+      #1000;
+      hold1 = V_THR + 0.1;
+      for (steps = 0; steps < 2000 && dis2; steps++) #10;
+      check("low at begin side 2 held", !dis2 && pre_rises2 == 0 && ext_rises2 == 0);
+      check("low at begin side 2 hold near V_thr", hold2 > 0.95 * V_THR && hold2 < V_THR);
+      #20;
+      check("low at begin side 1 discharge at once", dis1 && !pre1 && !ext1);
+      for (steps = 0; steps < 2000 && dis1; steps++) #10;
+      check("low at begin side 1 held", !dis1 && pre_rises1 == 0 && ext_rises1 == 0);
+      check("low at begin side 1 hold near V_thr", hold1 > 0.95 * V_THR && hold1 < V_THR);
+      #1000000;
+      check_period("low at begin");
+      check("low at begin no restart", restarts == 0);
+      check("low at begin no output conflict", conflicts == 0);
     end
 
     $display("failures = %0d", failures);

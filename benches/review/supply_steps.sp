@@ -1,0 +1,38 @@
+Supply steps: first clock edge at a 20 ns and at a 200 ns largest time step, logic as kit cells on transistors
+.param code = 54 load = 1 ref_on = 0 lp_on = 0 release = 5u
+.include $ROOT/benches/pins_static.spice
+.include $ROOT/benches/logic_cells.spice
+.options method=gear
+
+.control
+set num_threads=1
+save clk_out half rst_n
+
+op
+if length(v(rst_n)) = 0
+  echo "error: operating point did not converge"
+  quit 1
+end
+
+* 20 ns largest step
+tran 20n 70u 0 20n
+let vh = v(half)[0]
+meas tran release_a when v(rst_n)=$&vh rise=1
+meas tran edge_a when v(clk_out)=$&vh rise=1
+let first_edge_20n_us = (edge_a - release_a) * 1e6
+echo "first_edge_20n_us = $&first_edge_20n_us"
+destroy all
+
+* 200 ns largest step
+reset
+tran 50n 70u 0 200n
+let vh = v(half)[0]
+meas tran release_b when v(rst_n)=$&vh rise=1
+meas tran edge_b when v(clk_out)=$&vh rise=1
+let first_edge_200n_us = (edge_b - release_b) * 1e6
+echo "first_edge_200n_us = $&first_edge_200n_us"
+
+let step_shift_ns = (first_edge_200n_us - first_edge_20n_us) * 1e3
+echo "step_shift_ns = $&step_shift_ns"
+.endc
+.end

@@ -13,33 +13,38 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
                  ┌───────────────▼────────────┴──────────┐          │ fogtick_bias   │ V_ref, V_thr,
                  │ fogtick_core (analog, SPICE)          │◀─────────┤ + start-up     │ mirrored currents
                  │ 2 × fogtick_sampler, 2 × comparator,  │          └────────────────┘
-                 │ fogtick_ramp, kit drivers, receivers  │
+                 │ fogtick_ramp, fogtick_capacitors,     │
+                 │ kit drivers and receivers             │
                  └───────────────────────────────────────┘──▶ clk_out, cal_done, cal_err
 ```
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. All of them come from one run, the `signoff run signoff/fogtick.toml` inside `.ci/run` on a fresh clone of commit 20823bc (2026-12-23). That run took 28 min 50 s on 8 cores, and its verdict was SIGNOFF OPEN. A second `.ci/run` on a fresh clone of commit 48589c7 gave the same figures and verdict in 30 min 48 s. signoff wrote the figures to spec/table.md and spec/values.csv, and they are copied here by hand, one column per corner.
+The table below is written by scripts/results_table.tcl from the spec/values.csv of one run, which it names. The comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only) in every whole-circuit bench, and the bias and the trim resistor from their schematic. A figure marked extracted comes from such a run, and one marked schematic from a run with no drawn block.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Frequency error after calibration (cal_accuracy, cal_accuracy_typ) | ±1 % | −0.076 % | −0.140 % | +0.170 % | met |
-| Calibration time from reset release (cal_time) | 6 ms | 4.56 ms | 4.83 ms | 4.46 ms | met |
-| Drift 0 to 70 C against 27 C, code 54 (drift) | ±1.5 % | 0.069 % | 0.109 % | 0.163 % | met, and the ±0.75 % stretch row too |
-| Drift in the mismatch run, 10 fixed seeds (drift_mismatch) | ±1.5 % | 0.034 to 0.269 % | | | met |
-| Line sensitivity 1.4 to 1.95 V (line_sensitivity) | 1.5 %/V | 0.536 %/V | | | met |
-| Frequency shift at half comparator bias (comparator_bias) | ±0.5 % | −0.012 % | | | met |
-| Supply current at 1.8 V, 27 C (supply_current) | 1.8 uA | not measured | | | open |
-| Bias settling after a 10 us ramp (bias_startup) | 200 us | 18.7 us | 24.4 us | 18.5 us | met |
-| Bias loop phase margin (bias_stability) | 45 deg | 69.0 deg | 68.7 deg | 69.8 deg | met |
-| Model against transistors (model_agreement) | 1 % | not built | | | open |
-| Logic bench, reset test, stock flow (logic_bench, logic_reset, flow_*) | | not built | | | open |
+<!-- results table: written by scripts/results_table.tcl -->
+<!-- end of results table -->
 
-The final trim codes were 57, 21 and 111 at tt, ss_cold and ff_hot. The supply row is open because the gate-level logic does not run on transistors yet (doc/design_notes.md). The analog core alone, with the logic through d_cosim, draws 0.768 uA at tt in benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending.
+Each drawn leaf has a configuration of its own in signoff/, with zero DRC errors, an LVS match and one row of the project's own on its extracted netlist.
+
+| Leaf | Row | Limit |
+|---|---|---|
+| fogtick_comparator | rising_delay, at the ramp slope with an inverter load | at most 600 ns |
+| fogtick_sampler | hold_step, when the discharge switch opens | ±0.5 mV |
+| fogtick_ramp | ramp_reset_residue, 1 us after a reset | ±1 mV |
+| fogtick_capacitors | capacitor_ratio, hold against ramp capacitance of each side | ±0.5 % |
+
+The supply row has no figure, because the control logic as kit cells on transistors does not start the clock (doc/design_notes.md). The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 
-The figure shows side 1 over two periods at tt. It was made by `make plots` from the sources of commit 20823bc, with benches/review/waves.sp run through signoff sim on the schematic and drawn by scripts/plot_waves.gp. The ramp rises from 0 V and ends at V_thr. The hold node is precharged above V_thr, discharged until the comparator rises, and then held as V_comp for the next ramp.
+The figure shows side 1 over two periods at tt. It was made by `make plots` with benches/review/waves.sp run through signoff sim and drawn by scripts/plot_waves.gp. The ramp rises from 0 V and ends at V_thr. The hold node is precharged above V_thr, discharged until the comparator rises, and then held as V_comp for the next ramp.
+
+![Capacitor array](doc/plots/layout_capacitors.png)
+
+![Comparator](doc/plots/layout_comparator.png)
+
+The capacitor array (about 130 by 90 um) and one comparator (about 47 by 21 um), drawn by layout/fogtick_capacitors.tcl and layout/fogtick_comparator.tcl and made into pictures by `make layout-plot` (scripts/plot_layout.py). The array places ramp1, ramp2, cn2 and cn1 over cn1, cn2, ramp2 and ramp1, so every capacitor's centroid is at the centre, with one m4 track per capacitor between vss shields in the middle channel.
 
 ## Use
 
@@ -50,19 +55,23 @@ Two commands do all the work. Both build the control logic first (Verilator mode
 | `make sim` | calibration at the typical corner, printing the final code, frequency error and calibration time |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`make review` runs the design-review benches (trim, comparator_mode, bias_dc, reset_holds, supply_core) at tt, ss_cold and ff_hot. They gate nothing. `make plots` redraws the committed figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox).
+`make review` runs the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot. They gate nothing. `make crossings` (best with -j4) runs each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml, which CI never runs. `make layout` draws the four leaves into build/layout with Magic, and `make test` does it too. `make plots` redraws the waveform figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and `make layout-plot` redraws the layout figures with the klayout module of $PYTHON_EXE.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (with d_cosim), Verilator, Icarus Verilog, Yosys and tclsh. The SKY130 kit is expected under `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
+The README's results table is rewritten from a finished run by `tclsh scripts/results_table.tcl signoff/fogtick.limits.toml spec/values.csv "RUN" README.md`, where RUN names the run.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (with d_cosim), Verilator, Icarus Verilog, Yosys, Magic and tclsh. The SKY130 kit is expected under `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit per block, and fogtick_core, the level that wires them |
+| layout/ | Magic Tcl scripts of the four drawn leaves and their make rule |
 | rtl/ | fogtick_ctrl and its d_cosim wrapper, SystemVerilog |
 | benches/ | ngspice decks named after the figures they print, shared pins and logic views |
 | benches/review/ | design-review benches |
-| scripts/ | Tcl: bench figures from raw edge times, gate-level SPICE writer |
-| tests/ | our own tests and their inputs |
-| signoff/ | sign-off configuration, the locked limits, open items |
-| doc/ | design review table, design notes |
+| benches/leaf/ | benches of the drawn leaves' own rows |
+| scripts/ | Tcl: bench figures from raw edge times, gate-level SPICE writer and delayed netlist, README results table; Python: layout pictures |
+| tests/ | our own tests and their inputs, and the planted faults (tests/faults) |
+| signoff/ | sign-off configurations (the whole IP and each drawn leaf), the locked limits, open items, the crossing corners |
+| doc/ | design review table, design notes, crossings, figures |

@@ -29,8 +29,12 @@ A `make` that rebuilt build/fogtick_cosim.so while three calibration runs were g
 ## A review bench took a locked bench name
 The reset review bench was first called `reset`, which is the bench that the locked row logic_reset reads for the Icarus reset test. signoff judged logic_reset on the analog bench. It is now `reset_holds`.
 
-## The gate-level logic does not run the oscillator on transistors (open)
-The supply row needs the logic as kit cells on transistors. The netlist that Yosys writes (580 cells) passes the whole logic testbench in Icarus against the kit's Verilog cell models, so it is functionally right. On transistors, in a closed loop with a behavioural plant, it resets and releases the clear and then stops before the first ramp: with a 10 ns step the discharge flip-flop never sets, with a 1 ns step a dfstp_1 clocked by c1 follows its D input while c1 is low, and with gear integration the run flip-flop never starts the ramp. Each of those runs took 11 to 15 minutes for 3 to 8 us. The cause is not found yet. Glitches are the first suspect, ahead of a numerical effect. Several flip-flops of the phase control are clocked by gates of other flip-flop outputs (arm_clock is done1 & done2 & c1 & c2, and both_held is a gate of two XORs of hold and phase), and skew between those inputs can make a clock pulse that the zero-delay RTL model never shows. If that is the cause, it would fail on silicon too, and the phase control needs hazard-free clocks. The same netlist also passes the whole testbench in Icarus with the kit's cell models at a unit delay of 1 ns per cell, which shows no such pulse. Equal cell delays hide skew between paths of equal depth, though, so that run does not rule glitches out. The supply row stays open until this is solved. In the meantime benches/review/supply_core.sp measures the analog core with the logic through d_cosim (0.768 uA at tt), which leaves about 1 uA for the logic's roughly 6 nA of leakage and its switching.
+## The gate-level logic did not run the oscillator on transistors (open)
+The supply bench at tt showed done1 and done2 rising together 0.9 us after reset release, then arm_clock, live and the fall of ext, and done falling again within 1 ns. arm_clock was an and4 of c1, c2, done1 and done2, and it clocked armed and both late acknowledge flip-flops. armed raised live, live dropped ext, and each timer dropped its done as soon as ext fell, so the clock pulse ended itself after the delay of that loop. Whether the flip-flops took a pulse that short depended on how ngspice stepped through it, which is why pre1 never rose with a 200 ns largest step while both precharges started at 10.908 us with a 20 ns step. Silicon would have the same race. Three more clock and reset nets (live, both_held and discharge1_reset_n) came from gates with XOR inputs, which glitch when their inputs move together. The unit-delay and inertial-delay Icarus runs hid both faults.
+
+The phase control was rewritten so that every clock, set and reset pin sees c1, c2, done1, done2, a flip-flop output, or one kept kit gate: an and2 of rst_n and the search's restart, and a nor2 of the two late flip-flops. The clear runs the timers one after the other, and each done stays high until a later step of the sequence ends it. Timer 2 runs, then timer 1, then side 2 compensates, then side 1, and then side 1 ramps. In operation ext rises when the comparator falls during precharge and stays high until the comparator falls at that side's next ramp start. A late compensation runs the same sequence from cleared holds. `make ctrl-gate-test` runs the netlist in Icarus with a random transport delay per cell next to the RTL.
+
+Two things stay open. On transistors the new logic still stops, at the first done of a compensation, where the discharge flip-flop of side 2 starts to rise and falls back, so the supply row has no figure. With cell delays down to 0.1 ns the gate-level run flags a data input (skip2_timer) that changes 0.997 ns after its own clock edge, inside the 1 ns window, although the event order still equals the RTL's. Several data inputs of the phase control change one or two cells after the edge that clocks them, and the timer and comparator edges are slow, so the phase control still needs data inputs that hold through their own clock events.
 
 ## The ramp mirror set most of the untrimmed spread
 The mismatch run spread the 27 C frequency at code 54 from -2.9 % to +4.2 %, which the trim range could not hold at the crossings. A bias-only deck run once with ten mismatch samples at tt (not kept) put the spread of iramp/I_ref at 3.0 % (sigma) and that of V_thr/V_ref at about 0.25 %, so the ramp mirror was the cause. Its fingers ran near weak inversion at 8 um² each. The matched mirror units (diode, load, ramp source and threshold source) went from 1/8 to 2/16 at the same W/L, and the same deck then gave 1.4 %. The threshold source has to use the same unit, because with the old unit beside the new diode V_thr/V_ref moved from 0.914 to 0.932.
@@ -43,3 +47,23 @@ Once the timer sinks were parked at vdd, the sink's drain capacitance discharged
 
 ## The first compensation sampled a rising threshold at ss_cold
 With the shorter timer the clear after reset ended 8.9 us after release, while V_thr was still at 0.17 V. The mirror gate takes tens of microseconds to slew at start-up, and V_thr follows it. Side 2 held 0.22 V, where its comparator's tail has no headroom, so the comparator never fell and ramp 2 never ended. The timer sinks are now fingers of the V_thr diode's unit (five each, about 5/11 I_ref), so a timer cannot finish, and the clear cannot end, before V_thr is up.
+
+
+## The trim range was re-centred twice
+R = R_t·(0.66 + 0.00709·code) put the calibrated tt code at 41 and ss_cold at 16 on the extracted core, whose capacitors read about 6 % above the schematic's. That left the slow end of the passives (ff with high R and C) a few codes above zero once mismatch was added. The fixed part was shortened to 0.62 R_t, and the crossings then ended between codes 16 and 94.
+
+## The drawn comparator is 35 to 60 % slower than its schematic
+The rising delay scales almost linearly with the capacitance on x, because near the crossing the pair has only a few nA of difference current to pull x down. In the first drawing the pair and the mirror sat side by side and x and d ran 34 um along each other, which put about 14 fF on x and stretched the rising delay from 176 to 333 ns to 488 to 687 ns. The mirror is now stacked over the pair on one grid, so each drain runs straight up to the drain on the same net. That leaves 4.99 fF on x and 281 to 453 ns (leaf row rising_delay). The delay difference between the modes at half bias then reaches 21.9 ns at ss_cold against the 23 ns planned, so any further wire on x or out should be checked with comparator_mode on the extracted leaf.
+
+## The ramp reset left about 1 mV
+The reset switches (W = 1 um, L = 0.5 um) hold the ramp nodes at vss for a whole half period, so the 3.5 pF is long empty before they open. What is left is the switch's own channel charge, which pulled the ramp 0.49 to 1.06 mV below vss over the corners and missed the leaf's ±1 mV row at ff_hot. A switch of W = 0.42 um at the same L leaves 0.21 to 0.45 mV.
+
+## Capacitor tracks coupled the hold nodes
+The first array had four m5 tracks side by side over m4 stubs, which put 3 to 12.6 fF between nets. With 12.6 fF from cn2 to cn1, a 0.5 V swing of cn2 would move a held cn1 by about 1.8 mV (estimate). The tracks are now m4 between vss shields with m5 stubs, and each pair couples 0.9 to 1.0 fF.
+
+## Extraction adds plate capacitance to every MIM unit
+For a lone generator unit, Magic's extraction adds about 76 fF between the m4 top plate and the m3 bottom plate on top of the kit's MIM device, although the MIM's own top plate lies between the two. The extracted ramp and hold capacitors therefore read about 4.4 % high. The error is equal on all four capacitors, so the ratio row and the delay cancellation do not see it, but the frequency at a fixed code reads low by the same amount (f27_err_pct at code 54 is -8.5 % on the extracted core against -2.7 % on the schematic, with the wiring included). The calibration takes it up, and the trim range was re-centred with it included, so silicon would end a few codes higher than these runs.
+
+## The sampler's timer wiring lengthened the timer
+The first sampler layout put the timer PMOS and NMOS in separate rows about 15 um apart. That gave x, y1 and y2 9 to 13 fF of wiring each and made the leaf bench's timer 63 % longer than the schematic's (0.873 us against 0.535 us at tt). The timer PMOS are now stacked over their NMOS column by column, with upright and upside-down devices alternating stage by stage, which brings the timer to 0.717 us (+34 %). About 2 fF of x is the poly head of the two L = 2 gates and 0.7 fF is the MIM's own fringe, so routing cannot gain much more. Every unrelated m3 must stay 1.34 um from the top plate of the 2 um timer capacitor, so both plates are brought out on m4.
+
