@@ -127,7 +127,7 @@ Unless a row says otherwise, its results are from whole-circuit or block benches
      - high
      - With the passives against the transistors the search ended at codes 124 and 13, and the mismatch spread of about 3 % (sigma) at a fixed code needed 10 % more range on either side.
      - Both. The matched mirror units went from 1/8 to 2/16, and the trim now covers R = R_t·(0.62 + 0.00709·code), 0.62 to 1.52 of R_t.
-     - Crossings (doc/crossings.md): final codes 16 to 94. Mismatch run on the extracted core: 27 C frequency at code 54 spread with a sigma of 1.4 %, so a three-sigma die at the crossings ends at least 12 codes from either end. trim bench: monotonic, steps 0.982 to 1.088 LSB over the corners and crossings.
+     - Crossings (doc/crossings.md): final codes 16 to 94. Mismatch run in the CI run on commit 18b9b0c: 27 C frequency at code 54 from -7.33 % to -3.15 % over ten seeds, a sigma of 1.43 %, so a three-sigma die at the crossings ends at least 12 codes from either end. trim bench: monotonic, steps 0.982 to 1.088 LSB over the corners and crossings.
    * - R15
      - medium
      - The four capacitors could not form one common-centroid array while their units sat in three leaves.

@@ -20,31 +20,54 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
 
 ## Results
 
-The table below is written by scripts/results_table.tcl from the spec/values.csv of one run, which it names. The comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only) in every whole-circuit bench, and the bias and the trim resistor from their schematic. A figure marked extracted comes from such a run, and one marked schematic from a run with no drawn block.
+The table below is written by scripts/results_table.tcl from the spec/values.csv of one run, which it names. In every whole-circuit bench the comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only), and the bias, the trim resistor and the kit's logic cells from their SPICE netlists. signoff labels a figure schematic whenever any block of its run is a schematic, so every figure below carries that label although the four drawn leaves in it are extracted (the run's notes list the schematic blocks, and each bench's cells.spice holds the leaves as extracted by Magic).
 
 <!-- results table: written by scripts/results_table.tcl -->
+Figures from the signoff run inside .ci/run on a fresh clone of commit 18b9b0c with an empty HOME (2026-12-23, 32 min 34 s on 8 cores, verdict SIGNOFF OPEN).
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| cal_accuracy_typ | ±1.0 % | 0.0003 |  |  | schematic |
+| cal_accuracy | ±1.0 % | 0.0003 | 0.2396 | 0.3319 | schematic |
+| cal_time | at most 6.0 ms | 4.5834 | 4.8724 | 4.5739 | schematic |
+| drift | ±1.5 % | 0.1153 | 0.1205 | 0.2038 | schematic |
+| drift_mismatch | ±1.5 % | 0.0241 to 0.2229 (10 samples) |  |  | schematic |
+| drift_stretch (stretch) | ±0.75 % | 0.1153 | 0.1205 | 0.2038 | schematic |
+| line_sensitivity | at most 1.5 %/V | 0.4707 |  |  | schematic |
+| comparator_bias | ±0.5 % | -0.0278 |  |  | schematic |
+| supply_current | at most 1.8 uA | no figure |  |  |  |
+| bias_startup | at most 200 us | 34.784711327 | 41.878297109 | 31.85 | schematic |
+| bias_stability | at least 45 deg | 71.778095454 | 72.502850932 | 71.641879942 | schematic |
+| model_agreement | at most 1.0 % | no figure |  |  |  |
+| logic_bench | at most 0 | no figure |  |  |  |
+| logic_reset | at most 0 | no figure |  |  |  |
+| flow_routing | at most 0 | no figure |  |  |  |
+| flow_setup_slack | at least 0 ns | no figure |  |  |  |
+| flow_hold_slack | at least 0 ns | no figure |  |  |  |
 <!-- end of results table -->
 
-Each drawn leaf has a configuration of its own in signoff/, with zero DRC errors, an LVS match and one row of the project's own on its extracted netlist.
+The final trim codes were 47, 21 and 85 at tt, ss_cold and ff_hot. Each drawn leaf has a configuration of its own in signoff/, with zero DRC errors, an LVS match and one row of the project's own on its extracted netlist.
 
-| Leaf | Row | Limit |
-|---|---|---|
-| fogtick_comparator | rising_delay, at the ramp slope with an inverter load | at most 600 ns |
-| fogtick_sampler | hold_step, when the discharge switch opens | ±0.5 mV |
-| fogtick_ramp | ramp_reset_residue, 1 us after a reset | ±1 mV |
-| fogtick_capacitors | capacitor_ratio, hold against ramp capacitance of each side | ±0.5 % |
+| Leaf | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| fogtick_comparator | rising_delay, at the ramp slope with an inverter load (ns) | at most 600 ns | 399.4 | 453.2 | 280.8 |
+| fogtick_sampler | hold_step, when the discharge switch opens (mV) | ±0.5 mV | −0.210 | −0.082 | −0.307 |
+| fogtick_ramp | ramp_reset_residue, 1 us after a reset (mV) | ±1 mV | −0.349 | −0.210 | −0.453 |
+| fogtick_capacitors | capacitor_ratio, hold against ramp capacitance of each side (%) | ±0.5 % | 0.000 | 0.000 | 0.000 |
+
+The leaf figures are from the same CI run, all on the extracted netlists, and each leaf's configuration ended SIGNOFF PASS. The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. Both planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, and a unit map that gives one capacitor three units fails LVS.
 
 The supply row has no figure, because the control logic as kit cells on transistors does not start the clock (doc/design_notes.md). The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 
-The figure shows side 1 over two periods at tt. It was made by `make plots` with benches/review/waves.sp run through signoff sim and drawn by scripts/plot_waves.gp. The ramp rises from 0 V and ends at V_thr. The hold node is precharged above V_thr, discharged until the comparator rises, and then held as V_comp for the next ramp.
+The figure shows side 1 over two periods at tt. It was made by `make plots` from the sources of commit 18b9b0c, with benches/review/waves.sp run through signoff sim on the extracted leaves and drawn by scripts/plot_waves.gp. The ramp rises from 0 V and ends at V_thr. The hold node is precharged above V_thr, discharged until the comparator rises, and then held as V_comp for the next ramp.
 
 ![Capacitor array](doc/plots/layout_capacitors.png)
 
 ![Comparator](doc/plots/layout_comparator.png)
 
-The capacitor array (about 130 by 90 um) and one comparator (about 47 by 21 um), drawn by layout/fogtick_capacitors.tcl and layout/fogtick_comparator.tcl and made into pictures by `make layout-plot` (scripts/plot_layout.py). The array places ramp1, ramp2, cn2 and cn1 over cn1, cn2, ramp2 and ramp1, so every capacitor's centroid is at the centre, with one m4 track per capacitor between vss shields in the middle channel.
+The capacitor array (about 130 by 90 um) and one comparator (about 47 by 21 um), drawn by layout/fogtick_capacitors.tcl and layout/fogtick_comparator.tcl and made into pictures by `make layout-plot` (scripts/plot_layout.py) from the sources of commit 18b9b0c. The array places ramp1, ramp2, cn2 and cn1 over cn1, cn2, ramp2 and ramp1, so every capacitor's centroid is at the centre, with one m4 track per capacitor between vss shields in the middle channel.
 
 ## Use
 

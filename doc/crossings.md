@@ -30,6 +30,6 @@ Every block kept working at every crossing, and no row was missed.
 
 ## Trim margin
 
-The final codes span 16 to 94. The mismatch run of the same design spreads the 27 C frequency at a fixed code by 1.4 % (sigma), so three sigma moves R by about 4.2 %, which is 4.3 codes at code 16 and 7.6 codes at code 94. The worst die at the crossings would then end near code 12 and code 102, at least 12 codes from either end of the trim.
+The final codes span 16 to 94. The mismatch run (drift_mismatch, ten fixed seeds at tt, in the CI run on commit 18b9b0c, same analog design) spreads the 27 C frequency at code 54 from -7.33 % to -3.15 % against -4.94 % for the nominal run, a sigma of 1.43 %. Three sigma then moves R by about 4.3 %, which is 4.3 codes at code 16 and 7.6 codes at code 94. The worst die at the crossings would then end near code 12 and code 102, at least 12 codes from either end of the trim.
 
 The delay difference between the modes at half bias reaches 21.8 ns at ss_cold_rc_low, close to the 23 ns planned for it. The halfbias row at tt stays far inside its limit, but this difference is where the slow corners have the least room.
