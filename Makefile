@@ -22,7 +22,7 @@ test: all layout
 	$(MAKE) signoff
 	$(MAKE) pending
 
-# own tests: bench figure arithmetic and the logic testbench
+# own tests: logic testbench and gate-level run, bench figures, results table
 own-tests: ctrl-test ctrl-gate-test
 	tclsh tests/test_figures.tcl
 	tclsh tests/test_results_table.tcl

@@ -22,10 +22,10 @@ xcc ctl vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * Mirror diode
 * The mirror is lvt so that one V_SG, xfol and V_ref fit at ss_cold, where
 * I_ref moves by 0.21 % from 1.4 V down to 1.2 V. Matched groups are repeated
-* 1/8 fingers of I_ref/4 each, because a wider single device falls in another
-* model bin. The units are 2/16, large enough to hold the ramp current's
-* mismatch near 1.4 % (sigma). The matched cascodes are 16/4, long for the
-* output resistance of iramp, the others 8/2 per I_ref.
+* 2/16 fingers of I_ref/4 each, because a wider single device falls in another
+* model bin, and 2/16 is large enough to hold the ramp current's mismatch near
+* 1.4 % (sigma). The matched cascodes are 16/4, long for the output resistance
+* of iramp, the others 8/2 per I_ref.
 xpd1 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd2 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd3 pd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,7 +14,7 @@ proc results::read_limits {path} {
     set text [read $channel]
     close $channel
     set limits [dict create]
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
         set start [lindex $block 1]
         set next [string first "\[\[" $text $start]
         set body [string range $text $start [expr {$next < 0 ? "end" : $next - 1}]]
