@@ -6,7 +6,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test own-tests signoff pending review crossings plots layout-plot clean
+.PHONY: all sim test own-tests signoff pending review crossings supply-full plots layout-plot clean
 
 all: build/fogtick_cosim.so build/fogtick_ctrl_cells.spice
 
@@ -43,6 +43,10 @@ review: all
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
+
+# the supply bench at tt without CI's time limit; it takes hours on one thread
+supply-full: all layout
+	$(SIGNOFF) sim $(CONFIG) supply_full --corner tt --out build/supply_full | tee build/supply_full.log
 
 # crossings of the ranges, run once outside CI (make -j4 crossings); a run
 # that misses or fails is kept in its log and in the summary
