@@ -23,7 +23,7 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
 The table below is written by scripts/results_table.tcl from the spec/values.csv of one run, which it names. In every whole-circuit bench the comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only), and the bias, the trim resistor and the kit's logic cells from their SPICE netlists. signoff labels a figure schematic whenever any block of its run is a schematic, so every figure below carries that label although the four drawn leaves in it are extracted (the run's notes list the schematic blocks, and each bench's cells.spice holds the leaves as extracted by Magic).
 
 <!-- results table: written by scripts/results_table.tcl -->
-Figures from the signoff run inside .ci/run on a fresh clone of commit 18b9b0c with an empty HOME (2026-12-23, 32 min 34 s on 8 cores, verdict SIGNOFF OPEN).
+Figures from the signoff run inside .ci/run on a fresh clone of commit 6ac606a with an empty HOME (2026-12-23, 43 min 42 s on 8 cores, verdict SIGNOFF OPEN).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The final trim codes were 47, 21 and 85 at tt, ss_cold and ff_hot. Each drawn le
 
 The leaf figures are from the same CI run, all on the extracted netlists, and each leaf's configuration ended SIGNOFF PASS. The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. Both planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, and a unit map that gives one capacitor three units fails LVS.
 
-The supply row has no figure. The control logic as kit cells on transistors follows the RTL's sequence only when ngspice's truncation-error control is tightened to the cells' nodes, and at those settings the supply bench takes hours on one thread, so in CI it stops at 30 minutes (doc/design_notes.md). `make supply-full` runs it at tt without that limit. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The supply row has no figure. The control logic as kit cells on transistors follows the RTL's sequence only when ngspice's truncation-error control is tightened to the cells' nodes, and at those settings the supply bench takes hours on one thread, so in CI it stops at 30 minutes (doc/design_notes.md). `make supply-full` runs it at tt without that limit. That stop is most of the CI time: the run above took 43 min 42 s against 32 min 34 s for commit 18b9b0c, whose supply bench ended early. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 
