@@ -57,7 +57,7 @@ The final trim codes were 47, 21 and 85 at tt, ss_cold and ff_hot. Each drawn le
 
 The leaf figures are from the same CI run, all on the extracted netlists, and each leaf's configuration ended SIGNOFF PASS. The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. Both planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, and a unit map that gives one capacitor three units fails LVS.
 
-The supply row has no figure. The control logic as kit cells on transistors follows the RTL's sequence only when ngspice's truncation-error control is tightened to the cells' nodes, and at those settings the supply bench takes hours on one thread, so in CI it stops at 30 minutes (doc/design_notes.md). `make supply-full` runs it at tt without that limit. That stop is most of the CI time: the run above took 43 min 42 s against 32 min 34 s for commit 18b9b0c, whose supply bench ended early. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The supply row has no figure. The control logic as kit cells on transistors follows the RTL's sequence only when ngspice's truncation-error control is tightened to the cells' nodes, and at those settings the supply bench takes hours on one thread, so in CI it stops at 30 minutes (doc/design_notes.md). `make supply-full` runs it at tt without that limit. That stop is most of the CI time: the run above took 43 min 42 s against 32 min 34 s for commit 18b9b0c, whose supply bench ran at the default step settings and finished within that time. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 
