@@ -3,15 +3,6 @@ Supply: stored code 54, reference low, logic as kit cells on transistors
 .include $ROOT/benches/pins_static.spice
 .include $ROOT/benches/logic_cells.spice
 
-* Gear integration, because the trapezoidal rule made the timer outputs ring
-* from step to step (done2 alternated between 1.75 and 1.85 V at a 5 ns step).
-* trtol = 1 and chgtol = 1e-17 make the truncation-error control follow the kit
-* cells' nodes, which hold a few fC. At the default tolerances ngspice stepped
-* across cell edges in one step of 0.6 to 4 ns and flipped flip-flops that no
-* clock had reached, or missed a clock edge, at times that moved with the
-* largest step (doc/design_notes.md).
-.options method=gear trtol=1 chgtol=1e-17
-
 .control
 set num_threads=1
 save clk_out half rst_n vvdd#branch

@@ -2,14 +2,6 @@ Supply steps: first clock edge at a 20 ns and at a 200 ns largest time step, log
 .param code = 54 load = 1 ref_on = 0 lp_on = 0 release = 5u
 .include $ROOT/benches/pins_static.spice
 .include $ROOT/benches/logic_cells.spice
-* Gear integration, because the trapezoidal rule made the timer outputs ring
-* from step to step (done2 alternated between 1.75 and 1.85 V at a 5 ns step).
-* trtol = 1 and chgtol = 1e-17 make the truncation-error control follow the kit
-* cells' nodes, which hold a few fC. At the default tolerances ngspice stepped
-* across cell edges in one step of 0.6 to 4 ns and flipped flip-flops that no
-* clock had reached, or missed a clock edge, at times that moved with the
-* largest step (doc/design_notes.md).
-.options method=gear trtol=1 chgtol=1e-17
 
 .control
 set num_threads=1
