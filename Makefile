@@ -6,7 +6,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test own-tests signoff pending review crossings supply-full plots layout-plot clean
+.PHONY: all sim test own-tests signoff pending review crossings supply-tight plots layout-plot clean
 
 all: build/fogtick_cosim.so build/fogtick_ctrl_cells.spice
 
@@ -27,11 +27,19 @@ own-tests: ctrl-test ctrl-gate-test
 	tclsh tests/test_figures.tcl
 	tclsh tests/test_results_table.tcl
 
+# The configurations run side by side, because the supply bench of the whole
+# circuit is the longest job and the leaves need not wait for it. Each log is
+# printed once all have ended; any failed run fails the target.
 signoff: all layout
-	set -o pipefail; for config in signoff/*.toml; do \
+	pids=""; logs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
-	done
+	  log=build/signoff-$$(basename $$config .toml).log; logs="$$logs $$log"; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do echo "== $$log"; cat $$log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -44,9 +52,10 @@ review: all
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
 
-# the supply bench at tt without CI's time limit; it takes hours on one thread
-supply-full: all layout
-	$(SIGNOFF) sim $(CONFIG) supply_full --corner tt --out build/supply_full | tee build/supply_full.log
+# the supply bench at tt at tighter step control, for comparison; about 90
+# minutes on one thread
+supply-tight: all layout
+	$(SIGNOFF) sim $(CONFIG) supply_tight --corner tt --out build/supply_tight | tee build/supply_tight.log
 
 # crossings of the ranges, run once outside CI (make -j4 crossings); a run
 # that misses or fails is kept in its log and in the summary

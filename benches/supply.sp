@@ -20,10 +20,16 @@ if rst_level gt 0.1
   quit 1
 end
 
-tran 20n 235u 0 20n
+* The start sequence ends with side 1's first ramp, and the first rising clock
+* edge comes about 43 us after release. Every one of the five periods from that
+* edge drew the same current within 0.11 % in a 235 us run at trtol = 1 and
+* chgtol = 1e-17 (benches/review/supply_tight.sp), so the clock has settled
+* there and four periods from it end near 176 us. The 200 ns largest step is
+* the one that benches/review/supply_steps.sp compares with 20 ns.
+tran 20n 180u 0 200n
 let vh = v(half)[0]
-meas tran edge_a when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_b when v(clk_out)=$&vh rise=5 td=100u
+meas tran edge_a when v(clk_out)=$&vh rise=1
+meas tran edge_b when v(clk_out)=$&vh rise=5
 meas tran idd_avg avg vvdd#branch from=$&edge_a to=$&edge_b
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"

@@ -20,6 +20,8 @@ meas tran release_a when v(rst_n)=$&vh rise=1
 meas tran edge_a when v(clk_out)=$&vh rise=1
 let first_edge_20n_us = (edge_a - release_a) * 1e6
 echo "first_edge_20n_us = $&first_edge_20n_us"
+* a shell variable outlives the plot that destroy removes
+set first_20n = "$&first_edge_20n_us"
 destroy all
 
 * 200 ns largest step
@@ -31,7 +33,7 @@ meas tran edge_b when v(clk_out)=$&vh rise=1
 let first_edge_200n_us = (edge_b - release_b) * 1e6
 echo "first_edge_200n_us = $&first_edge_200n_us"
 
-let step_shift_ns = (first_edge_200n_us - first_edge_20n_us) * 1e3
+let step_shift_ns = (first_edge_200n_us - $first_20n) * 1e3
 echo "step_shift_ns = $&step_shift_ns"
 .endc
 .end

@@ -57,7 +57,7 @@ The final trim codes were 47, 21 and 85 at tt, ss_cold and ff_hot. Each drawn le
 
 The leaf figures are from the same CI run, all on the extracted netlists, and each leaf's configuration ended SIGNOFF PASS. The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. Both planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, and a unit map that gives one capacitor three units fails LVS.
 
-The supply row has no figure. The control logic as kit cells on transistors follows the RTL's sequence only when ngspice's truncation-error control is tightened to the cells' nodes, and at those settings the supply bench takes hours on one thread, so in CI it stops at 30 minutes (doc/design_notes.md). `make supply-full` runs it at tt without that limit. That stop is most of the CI time: the run above took 43 min 42 s against 32 min 34 s for commit 18b9b0c, whose supply bench ran at the default step settings and finished within that time. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The supply row is measured with the control logic as kit cells on transistors beside the analog core, at tt, over the four periods from the first rising clock edge. The cells follow the RTL's sequence only when ngspice's truncation-error control is tightened to their nodes, which makes the supply bench the longest job of CI (doc/design_notes.md); `make supply-tight` runs it at still tighter tolerances for comparison, and `make review` includes supply_steps, which compares a 20 ns and a 200 ns largest step. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 
@@ -78,7 +78,7 @@ Two commands do all the work. Both build the control logic first (Verilator mode
 | `make sim` | calibration at the typical corner, printing the final code, frequency error and calibration time |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`make review` runs the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot. They gate nothing; supply_steps takes hours at each corner. `make crossings` (best with -j4) runs each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml, which CI never runs. `make layout` draws the four leaves into build/layout with Magic, and `make test` does it too. `make plots` redraws the waveform figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and `make layout-plot` redraws the layout figures with the klayout module of $PYTHON_EXE.
+`make review` runs the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot. They gate nothing; supply_steps takes about an hour at each corner. `make crossings` (best with -j4) runs each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml, which CI never runs. `make layout` draws the four leaves into build/layout with Magic, and `make test` does it too. `make plots` redraws the waveform figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and `make layout-plot` redraws the layout figures with the klayout module of $PYTHON_EXE.
 
 The README's results table is rewritten from a finished run by `tclsh scripts/results_table.tcl signoff/fogtick.limits.toml spec/values.csv "RUN" README.md`, where RUN names the run.
 
