@@ -9,7 +9,9 @@
 * moved with the largest step (doc/design_notes.md). A supply run at the
 * tighter trtol = 1 and chgtol = 1e-17 (benches/review/supply_tight.sp) gave the
 * same clock edges within 14 ns and the same current per period within 0.1 %
-* in half the time steps.
+* in half the time steps. They are not robust to the step, though: at a 20 ns
+* largest step they put the first clock edge 8.3 us early (supply_steps), so
+* the supply bench keeps its 200 ns step.
 .options method=gear trtol=2 chgtol=1e-16
 * KLU instead of the default Sparse 1.3: the cells bring some 37 000 equations,
 * and a 10 us probe of the supply bench at tt ran 2.6 times faster with KLU and

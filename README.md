@@ -23,7 +23,7 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
 The table below is written by scripts/results_table.tcl from the spec/values.csv of one run, which it names. In every whole-circuit bench the comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only), and the bias, the trim resistor and the kit's logic cells from their SPICE netlists. signoff labels a figure schematic whenever any block of its run is a schematic, so every figure below carries that label although the four drawn leaves in it are extracted (the run's notes list the schematic blocks, and each bench's cells.spice holds the leaves as extracted by Magic).
 
 <!-- results table: written by scripts/results_table.tcl -->
-Figures from the signoff run inside .ci/run on a fresh clone of commit 6ac606a with an empty HOME (2026-12-23, 43 min 42 s on 8 cores, verdict SIGNOFF OPEN).
+Figures from the signoff run inside .ci/run on a fresh clone of commit 562026a with an empty HOME (2026-12-23, 51 min 4 s on 8 cores, verdict SIGNOFF OPEN).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit 6ac606a w
 | drift_stretch (stretch) | ±0.75 % | 0.1153 | 0.1205 | 0.2038 | schematic |
 | line_sensitivity | at most 1.5 %/V | 0.4707 |  |  | schematic |
 | comparator_bias | ±0.5 % | -0.0278 |  |  | schematic |
-| supply_current | at most 1.8 uA | no figure |  |  |  |
+| supply_current | at most 1.8 uA | 0.947182 |  |  | schematic |
 | bias_startup | at most 200 us | 34.784711327 | 41.878297109 | 31.85 | schematic |
 | bias_stability | at least 45 deg | 71.778095454 | 72.502850932 | 71.641879942 | schematic |
 | model_agreement | at most 1.0 % | no figure |  |  |  |
@@ -57,7 +57,7 @@ The final trim codes were 47, 21 and 85 at tt, ss_cold and ff_hot. Each drawn le
 
 The leaf figures are from the same CI run, all on the extracted netlists, and each leaf's configuration ended SIGNOFF PASS. The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. Both planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, and a unit map that gives one capacitor three units fails LVS.
 
-The supply row is measured with the control logic as kit cells on transistors beside the analog core, at tt, over the four periods from the first rising clock edge. The cells follow the RTL's sequence only when ngspice's truncation-error control is tightened to their nodes, which makes the supply bench the longest job of CI (doc/design_notes.md); `make supply-tight` runs it at still tighter tolerances for comparison, and `make review` includes supply_steps, which compares a 20 ns and a 200 ns largest step. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The supply row is measured with the control logic as kit cells on transistors beside the analog core, at tt, over the four periods from the first rising clock edge. The cells follow the RTL's sequence only when ngspice's truncation-error control is tightened to their nodes, which makes the supply bench the longest job of CI: in the run above it took about 38 of the 51 minutes (doc/design_notes.md); `make supply-tight` runs it at still tighter tolerances for comparison, and `make review` includes supply_steps, which compares a 20 ns and a 200 ns largest step: at the logic view's tolerances the first clock edge came 8.3 us early at 20 ns, a listed miss, while the supply bench's 200 ns run started as the tighter runs did. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 

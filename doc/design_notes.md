@@ -47,7 +47,7 @@ Three faults kept the supply row from a figure once the logic followed the RTL, 
 - ngspice used its default solver, Sparse 1.3, for the 36 948 equations that the kit cells bring (each kit transistor adds its body-resistor and source and drain nodes). `.options klu` ran a 10 us probe in 302 s of transient time against 771 s, with the same 2301 accepted steps and the first done2, done1 and pre2 edges within 0.06 ns. Device bypass (`bypass=1`) made it slower, 10 937 steps against 3215.
 - The time went on the logic's edges, not on the ramps: each half period held five bursts (at the clock edge, 0.2, 0.4, 1.1 and 6.5 us after it) of 400 to 680 steps of about 2 ps each, and only some 45 steps between them. At trtol 1 and chgtol 1e-17 with KLU the bench's 235 us took 86 minutes.
 - The bench measured from the first rising edge after 100 us to the fifth, but on the extracted core the period at code 54 is 32.1 us, not 30.5 us, so the fifth edge after 100 us falls after 235 us and the measure found nothing. The 86-minute run printed no idd_ua for that reason.
-From the waveform of that run (stored code 54, reset released at 5 us): the first rising clock edge came at 48.04 us and the periods after it were 32.096 to 32.109 us; the five whole periods from it drew 0.94425 to 0.94529 uA each, so the clock has settled by its first rising edge. A run at trtol 2 and chgtol 1e-16 (with KLU) gave the same ten edges within 14 ns and the same current per period within 0.1 % (0.94505 against 0.94428 uA in the first period) in 18 389 steps to 205 us against 36 007. The logic view now uses those tolerances, and the supply bench measures the four periods from the first rising edge and ends at 180 us, which the step count of that run put at about 36 minutes on one thread (an estimate). benches/review/supply_tight.sp keeps the tighter tolerances as the reference (`make supply-tight`).
+From the waveform of that run (stored code 54, reset released at 5 us): the first rising clock edge came at 48.04 us and the periods after it were 32.096 to 32.109 us; the five whole periods from it drew 0.94425 to 0.94529 uA each, so the clock has settled by its first rising edge. A run at trtol 2 and chgtol 1e-16 (with KLU) gave the same ten edges within 14 ns and the same current per period within 0.1 % (0.94505 against 0.94428 uA in the first period) in 18 389 steps to 205 us against 36 007. The logic view now uses those tolerances, and the supply bench measures the four periods from the first rising edge and ends at 180 us, which the step count of that run put at about 36 minutes on one thread (an estimate). benches/review/supply_tight.sp keeps the tighter tolerances as the reference (`make supply-tight`); it was written from the 86-minute debug deck and has not been run in its own form. In the CI run of commit 562026a the supply bench printed 0.947 uA at tt and took about 38 minutes; it started 12.5 minutes into the run, behind the benches listed before it, and CI took 51 min 4 s. A rerun of supply_steps at the new tolerances after that CI run printed the first clock edge 34.7304 us after release at a 20 ns largest step and 43.0399 us at 200 ns, a shift of 8.31 us. So at trtol 2 and chgtol 1e-16 a 20 ns largest step still lets the cells leave the RTL's sequence; the run saved only clk_out, so where it left it is not known. The supply bench runs at 200 ns, where the same settings agreed with the tighter run, and its CI run put the first edge 43.048 us after release, as the tighter runs did (43.03 to 43.04 us). The view's settings are not robust to the step, though, and supply_steps at them is listed in signoff/pending.
 
 The supply_steps review bench also failed to print its step shift: `destroy all` removed the first run's edge time before the subtraction. It now keeps that time in a shell variable. Its two runs at trtol 1 and chgtol 1e-17 with KLU had printed the first clock edge 43.0255 us after release at a 20 ns largest step and 43.0375 us at 200 ns, a shift of 12 ns.
 
