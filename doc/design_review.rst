@@ -107,7 +107,7 @@ Unless a row says otherwise, its results are from whole-circuit or block benches
      - high
      - The phase control did not run as kit cells on transistors. An and4 of c1, c2, done1 and done2 clocked flip-flops whose outputs ended that clock within the loop's own gate delays, and three clock or reset nets came from gates with XOR inputs. Whether the clock started depended on ngspice's largest step.
      - The phase control was rewritten so that every clock, set and reset pin sees c1, c2, done1, done2, a flip-flop output or one kept kit and/or/nor gate, and every done stays high until a later event ends it. A gate-level run in Icarus with a random transport delay per cell (0.1 to 2.4 ns, seeds 1 to 3) checks the netlist rule, pulses under 2 ns on those nets, data changes within 1 ns of a clock edge and the event order against the RTL.
-     - ``make ctrl-gate-test``: seeds 2 and 3 pass with 8956 events equal to the RTL's. Seed 1 flags skip2_timer changing 0.997 ns after its clock edge and stays a listed miss. Not closed on transistors. Debug decks of the supply bench showed that the stops came from ngspice's step control, not from the logic: at the default tolerances flip-flops flipped without a clock or missed one, at times that moved with the largest step, while runs with trtol 1 and chgtol 1e-17 followed the RTL's sequence: through both compensations to the start of the first ramp, 27 us after reset release, with the same events within 8 ns at a 20 ns and a 200 ns largest step (doc/design_notes.md). The first clock edge comes after that ramp, beyond the 45 us that those runs covered. With KLU in place of Sparse 1.3, a 235 us supply run at those settings went through the start and five periods from the first rising clock edge at 48.04 us; each period drew 0.944 to 0.945 uA. A run at trtol 2 and chgtol 1e-16 gave the same ten clock edges within 14 ns and the same current per period within 0.1 % in half the steps, so the logic view uses those settings and the supply bench ends within CI (supply row 0.947 uA at tt against 1.8 uA, on the four drawn leaves extracted, in the CI run of commit 562026a). supply_steps at trtol 1 and chgtol 1e-17 put the first clock edge 43.0255 us after release at a 20 ns largest step and 43.0375 us at 200 ns. At the view's trtol 2 and chgtol 1e-16, supply_steps put it at 34.7304 us at 20 ns and 43.0399 us at 200 ns: those settings are not robust to the step, and that case is a listed miss.
+     - ``make ctrl-gate-test``: seeds 2 and 3 pass with 8956 events equal to the RTL's. Seed 1 flags skip2_timer changing 0.997 ns after its clock edge and stays a listed miss. Debug decks of the supply bench showed that the stops came from ngspice's step control, not from the logic: at the default tolerances flip-flops flipped without a clock or missed one, at times that moved with the largest step, while runs with trtol 1 and chgtol 1e-17 followed the RTL's sequence: through both compensations to the start of the first ramp, 27 us after reset release, with the same events within 8 ns at a 20 ns and a 200 ns largest step (doc/design_notes.md). The first clock edge comes after that ramp, beyond the 45 us that those runs covered. With KLU in place of Sparse 1.3, a 235 us supply run at those settings went through the start and five periods from the first rising clock edge at 48.04 us; each period drew 0.944 to 0.945 uA. A run at trtol 2 and chgtol 1e-16 gave the same ten clock edges within 14 ns and the same current per period within 0.1 % in half the steps, so the logic view uses those settings and the supply bench ends within CI (supply row 0.947 uA at tt against 1.8 uA, on the four drawn leaves extracted, in the CI run of commit 562026a). supply_steps at trtol 1 and chgtol 1e-17 put the first clock edge 43.0255 us after release at a 20 ns largest step and 43.0375 us at 200 ns. At the view's trtol 2 and chgtol 1e-16, supply_steps put it at 34.7304 us at 20 ns and 43.0399 us at 200 ns: those settings are not robust to the step, and that case is a listed miss.
    * - R11
      - medium
      - Both precharge timers shared one sink, whose drain fell to vss between uses, so each timer started by sharing charge with it and ran short by an amount that moved with supply.

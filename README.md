@@ -78,7 +78,7 @@ Two commands do all the work. Both build the control logic first (Verilator mode
 | `make sim` | calibration at the typical corner, printing the final code, frequency error and calibration time |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`make review` runs the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot. They gate nothing; supply_steps takes about an hour at each corner. `make crossings` (best with -j4) runs each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml, which CI never runs. `make layout` draws the four leaves into build/layout with Magic, and `make test` does it too. `make plots` redraws the waveform figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and `make layout-plot` redraws the layout figures with the klayout module of $PYTHON_EXE.
+`make review` runs the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot. They gate nothing; supply_steps took about 30 minutes at tt, and it has not been run at the other two corners. `make crossings` (best with -j4) runs each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml, which CI never runs. `make layout` draws the four leaves into build/layout with Magic, and `make test` does it too. `make plots` redraws the waveform figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and `make layout-plot` redraws the layout figures with the klayout module of $PYTHON_EXE.
 
 The README's results table is rewritten from a finished run by `tclsh scripts/results_table.tcl signoff/fogtick.limits.toml spec/values.csv "RUN" README.md`, where RUN names the run.
 
