@@ -40,14 +40,14 @@ With cell delays down to 0.1 ns the gate-level run flags a data input (skip2_tim
 The rewritten phase control still stopped on transistors, but not for a reason in the logic. Debug decks of the supply bench at tt (not kept; stored code 54, reset released at 5 us, each saving the phase flip-flops and the timer nodes) showed two faults, both at times that moved with the largest step:
 - With the default tolerances (trtol 7, chgtol 1e-14), and with most single changes to them, the late1 flip-flop and its taken flip-flop flipped together while done2 was still at 0 V and timer 2's first inverter was crossing slowly: at 6.028 to 6.191 us, 1 to 110 ns before done2 rose, depending on the largest step (10, 20 or 200 ns) and the options. The next done2 edge took the taken flip-flop back and the sequence never recovered. Each flip came within one accepted step of 0.6 to 4 ns.
 - At a 2 ns largest step that first edge came out right, but done1 went from 0 to 1.70 V in one step of 1.06 ns and none of the five flip-flops on done1 took it.
-The logic alone, driven by ideal sources with 1 ns edges, and a run with a breakpoint every 20 ps around the first done2 both gave the RTL's sequence: done2 rose, then the taken flip-flop, then late1 fell. The fault is the step control. chgtol 1e-14 C is larger than the charge of a cell's node (about 2 fC), so the truncation-error estimate never limits a step on a logic edge, and in a step that long the Newton solution can land on the other state of a latch. Three runs gave the RTL's sequence up to the first precharge: trtol 1 with chgtol 1e-17 at a 20 ns largest step (to 12 us), chgtol 1e-17 with rshunt 1e12 at 10 ns (to 8 us), and trtol 1 with chgtol 1e-16 and 1 fF on every node (cshunt) at 20 ns (to 12 us). These did not: reltol 1e-4, trtol 1 alone and chgtol alone at 10 or 200 ns, rshunt 1e12 at 20 ns with or without chgtol 1e-17 and at 200 ns with it, cshunt 1 fF alone or with chgtol 1e-16 at 20 and 200 ns, and the trapezoidal rule with chgtol 1e-17. The supply benches now use gear with trtol 1 and chgtol 1e-17, which change no device. With them at a 200 ns largest step, a 45 us run went through the whole start sequence on transistors: timer 2, timer 1, the compensation of side 2 (precharge from 7.28 us, discharge from 12.65 to 19.72 us), that of side 1 (held at 32.02 us), and the start of side 1's first ramp at 32.22 us; it ended before that ramp did, so it shows no clock edge. It took 27 minutes. The same run at a 20 ns largest step gave the same events within 8 ns (the ramp started at 32.213 us against 32.221 us) and took 30 minutes, so the whole supply bench would take about 2.6 hours. They were slow: 12 us of the whole circuit took 18 minutes on one thread, so the supply bench's 235 us could not end within CI (the next note says how it was made to). Every whole-circuit ngspice run here also takes about 4.2 GB, so at most five run at once on this machine; one run of six was ended by the kernel for lack of memory.
+The logic alone, driven by ideal sources with 1 ns edges, and a run with a breakpoint every 20 ps around the first done2 both gave the RTL's sequence: done2 rose, then the taken flip-flop, then late1 fell. The fault is the step control. chgtol 1e-14 C is larger than the charge of a cell's node (about 2 fC), so the truncation-error estimate never limits a step on a logic edge, and in a step that long the Newton solution can land on the other state of a latch. Three runs gave the RTL's sequence up to the first precharge: trtol 1 with chgtol 1e-17 at a 20 ns largest step (to 12 us), chgtol 1e-17 with rshunt 1e12 at 10 ns (to 8 us), and trtol 1 with chgtol 1e-16 and 1 fF on every node (cshunt) at 20 ns (to 12 us). These did not: reltol 1e-4, trtol 1 alone and chgtol alone at 10 or 200 ns, rshunt 1e12 at 20 ns with or without chgtol 1e-17 and at 200 ns with it, cshunt 1 fF alone or with chgtol 1e-16 at 20 and 200 ns, and the trapezoidal rule with chgtol 1e-17. The supply benches then used gear with trtol 1 and chgtol 1e-17, which change no device (the next note says what they use now). With them at a 200 ns largest step, a 45 us run went through the whole start sequence on transistors: timer 2, timer 1, the compensation of side 2 (precharge from 7.28 us, discharge from 12.65 to 19.72 us), that of side 1 (held at 32.02 us), and the start of side 1's first ramp at 32.22 us; it ended before that ramp did, so it shows no clock edge. It took 27 minutes. The same run at a 20 ns largest step gave the same events within 8 ns (the ramp started at 32.213 us against 32.221 us) and took 30 minutes, so the whole supply bench would take about 2.6 hours. They were slow: 12 us of the whole circuit took 18 minutes on one thread, so the supply bench's 235 us could not end within CI (the next note says how it was made to). Every whole-circuit ngspice run here also takes about 4.2 GB, so at most five run at once on this machine; one run of six was ended by the kernel for lack of memory.
 
 ## The supply bench took 86 minutes and measured past its run
 Three faults kept the supply row from a figure once the logic followed the RTL, all found with debug decks of the supply bench at tt (build/, not kept):
-- ngspice used its default solver, Sparse 1.3, for the 36 948 equations that the kit cells bring (each kit transistor adds its body-resistor and source and drain nodes). `.options klu` ran a 10 us probe in 302 s of transient time against 771 s, with the same 2301 accepted steps and the first done2, done1 and pre2 edges within 0.06 ns. Device bypass (`bypass=1`) made it slower, 10 937 steps against 3215.
+- ngspice used its default solver, Sparse 1.3, for the 36 948 equations that the kit cells bring (each kit transistor adds its body-resistor and source and drain nodes). `.options klu` ran a 10 us probe in 302 s of transient time against 771 s (the Sparse probe shared the machine with three other runs, the KLU probe with one), with the same 2301 accepted steps and the first done2, done1 and pre2 edges within 0.06 ns. Device bypass (`bypass=1`) made it slower, 10 937 steps against 3215.
 - The time went on the logic's edges, not on the ramps: each half period held five bursts (at the clock edge, 0.2, 0.4, 1.1 and 6.5 us after it) of 400 to 680 steps of about 2 ps each, and only some 45 steps between them. At trtol 1 and chgtol 1e-17 with KLU the bench's 235 us took 86 minutes.
 - The bench measured from the first rising edge after 100 us to the fifth, but on the extracted core the period at code 54 is 32.1 us, not 30.5 us, so the fifth edge after 100 us falls after 235 us and the measure found nothing. The 86-minute run printed no idd_ua for that reason.
-From the waveform of that run (stored code 54, reset released at 5 us): the first rising clock edge came at 48.04 us and the periods after it were 32.096 to 32.109 us; the five whole periods from it drew 0.94425 to 0.94529 uA each, so the clock has settled by its first rising edge. A run at trtol 2 and chgtol 1e-16 (with KLU) gave the same ten edges within 14 ns and the same current per period within 0.1 % (0.94505 against 0.94428 uA in the first period) in 18 389 steps to 205 us against 36 007. The logic view now uses those tolerances, and the supply bench measures the four periods from the first rising edge and ends at 180 us, which the step count of that run put at about 36 minutes on one thread (an estimate). benches/review/supply_tight.sp keeps the tighter tolerances as the reference (`make supply-tight`); it was written from the 86-minute debug deck and has not been run in its own form. In the CI run of commit 562026a the supply bench printed 0.947 uA at tt and took about 38 minutes; it started 12.5 minutes into the run, behind the benches listed before it, and CI took 51 min 4 s. A rerun of supply_steps at the new tolerances after that CI run printed the first clock edge 34.7304 us after release at a 20 ns largest step and 43.0399 us at 200 ns, a shift of 8.31 us. So at trtol 2 and chgtol 1e-16 a 20 ns largest step still lets the cells leave the RTL's sequence; the run saved only clk_out, so where it left it is not known. The supply bench runs at 200 ns, where the same settings agreed with the tighter run, and its CI run put the first edge 43.048 us after release, as the tighter runs did (43.03 to 43.04 us). The view's settings are not robust to the step, though, and supply_steps at them is listed in signoff/pending.
+From the waveform of that run (stored code 54, reset released at 5 us): the first rising clock edge came at 48.04 us and the periods after it were 32.096 to 32.109 us; the five whole periods from it drew 0.94425 to 0.94529 uA each, so the clock has settled by its first rising edge. A run at trtol 2 and chgtol 1e-16 (with KLU) gave the same ten edges within 14 ns and the same current per period within 0.1 % (0.94505 against 0.94428 uA in the first period) in 18 389 steps to 205 us against 36 007. The logic view now uses those tolerances, and the supply bench measures the four periods from the first rising edge and ends at 180 us, which the step count of that run put at about 36 minutes on one thread (an estimate). benches/review/supply_tight.sp keeps the tighter tolerances as the reference (`make supply-tight`); it was written from the 86-minute debug deck and has not been run in its own form. In the CI run of commit 562026a the supply bench printed 0.947 uA at tt and took about 38 minutes; it started 12.5 minutes into the run, behind the benches listed before it, and CI took 51 min 4 s. A rerun of supply_steps at the new tolerances after that CI run printed the first clock edge 34.7304 us after release at a 20 ns largest step and 43.0399 us at 200 ns, a shift of 8.31 us. So at trtol 2 and chgtol 1e-16 a 20 ns largest step still lets the cells leave the RTL's sequence; the run saved only clk_out, so where it left it is not known. The supply bench runs at 200 ns, where the same settings agreed with the tighter run, and in its CI run the first edge came at 48.048 us, 43.05 us after release, as in the tighter runs (43.03 to 43.04 us). The view's settings are not robust to the step, though, and supply_steps at them is listed in signoff/pending.
 
 The supply_steps review bench also failed to print its step shift: `destroy all` removed the first run's edge time before the subtraction. It now keeps that time in a shell variable. Its two runs at trtol 1 and chgtol 1e-17 with KLU had printed the first clock edge 43.0255 us after release at a 20 ns largest step and 43.0375 us at 200 ns, a shift of 12 ns.
 
