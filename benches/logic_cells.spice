@@ -6,10 +6,11 @@
 * cells' nodes, which hold a few fC. At the default tolerances (7, 1e-14)
 * ngspice stepped across cell edges in one step of 0.6 to 4 ns and flipped
 * flip-flops that no clock had reached, or missed a clock edge, at times that
-* moved with the largest step (doc/design_notes.md). A supply run at the
-* tighter trtol = 1 and chgtol = 1e-17 (benches/review/supply_tight.sp) gave the
-* same clock edges within 14 ns and the same current per period within 0.1 %
-* in half the time steps. They are not robust to the step, though: at a 20 ns
+* moved with the largest step (doc/design_notes.md). Against a debug run of the
+* supply bench at the tighter trtol = 1 and chgtol = 1e-17 (the settings that
+* benches/review/supply_tight.sp keeps), these settings gave the same clock
+* edges within 14 ns and the same current per period within 0.1 % in half the
+* time steps. They are not robust to the step, though: at a 20 ns
 * largest step they put the first clock edge 8.3 us early (supply_steps), so
 * the supply bench keeps its 200 ns step.
 .options method=gear trtol=2 chgtol=1e-16

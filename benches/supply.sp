@@ -22,8 +22,8 @@ end
 
 * The start sequence ends with side 1's first ramp, and the first rising clock
 * edge comes about 43 us after release. Every one of the five periods from that
-* edge drew the same current within 0.11 % in a 235 us run at trtol = 1 and
-* chgtol = 1e-17 (benches/review/supply_tight.sp), so the clock has settled
+* edge drew the same current within 0.11 % in a 235 us debug run at trtol = 1
+* and chgtol = 1e-17 (the settings of benches/review/supply_tight.sp), so the clock has settled
 * there and four periods from it end near 176 us. The 200 ns largest step is
 * the one that benches/review/supply_steps.sp compares with 20 ns.
 tran 20n 180u 0 200n

@@ -19,6 +19,11 @@ if length(v(rst_n)) = 0
   echo "error: operating point did not converge"
   quit 1
 end
+let rst_level = v(rst_n) / v(half)
+if rst_level gt 0.1
+  echo "error: rst_n not low in the operating point"
+  quit 1
+end
 
 tran 20n 235u 0 200n
 let vh = v(half)[0]
