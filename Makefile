@@ -6,12 +6,13 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test own-tests signoff pending review crossings supply-tight plots layout-plot clean
+.PHONY: all sim test own-tests signoff pending review crossings supply-tight plots datasheet-plots layout-plot clean
 
 all: build/fogtick_cosim.so build/fogtick_ctrl_cells.spice
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 # main job: calibration at the typical corner
 sim: all
@@ -22,10 +23,16 @@ test: all layout
 	$(MAKE) signoff
 	$(MAKE) pending
 
-# own tests: logic testbench and gate-level run, bench figures, results table
-own-tests: ctrl-test ctrl-gate-test
+# own tests: gate-level run, bench figures, results table, the logic bench's
+# and reset test's readers, the model and its bench's fits; the logic bench,
+# reset test and model bench themselves run under signoff
+own-tests: ctrl-gate-test
 	tclsh tests/test_figures.tcl
 	tclsh tests/test_results_table.tcl
+	tclsh tests/test_logic_bench.tcl
+	tclsh tests/test_reset_test.tcl
+	tclsh tests/test_model.tcl
+	tclsh tests/test_model_bench.tcl
 
 # The configurations run side by side, because the supply bench of the whole
 # circuit is the longest job and the leaves need not wait for it. Each log is
@@ -46,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 # design-review benches; they gate nothing
-REVIEW_BENCHES := trim comparator_mode compensation bias_dc reset_holds supply_core supply_steps
+REVIEW_BENCHES := trim comparator_mode compensation bias_dc reset_holds resistor_tc jitter supply_core supply_steps
 review: all
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \
@@ -81,6 +88,26 @@ plots: all
 	end=$$(sed -n 's/.*window_end_s=\([0-9.e+-]*\).*/\1/p' build/plots.log); \
 	test -n "$$start" && test -n "$$end" && \
 	gnuplot -e "data='build/plots/spec/waves/tt/waves.txt'; t0=$$start; t1=$$end; out='doc/plots/waves_tt.png'" scripts/plot_waves.gp
+
+# datasheet curves from simulations: bias start-up at the three corners and
+# the supply current at tt (the supply bench, about 25 minutes); needs gnuplot
+DATASHEET := build/datasheet
+datasheet-plots: all layout
+	mkdir -p $(DATASHEET)
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --out $(DATASHEET)/startup_$$corner || exit 1; \
+	done
+	gnuplot -e "tt='$(DATASHEET)/startup_tt/spec/startup/tt/startup.txt'; \
+	  ss='$(DATASHEET)/startup_ss_cold/spec/startup/ss_cold/startup.txt'; \
+	  ff='$(DATASHEET)/startup_ff_hot/spec/startup/ff_hot/startup.txt'; out='doc/plots/startup.png'" \
+	  scripts/plot_startup.gp
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt --out $(DATASHEET)/supply
+	run=$(DATASHEET)/supply/spec/supply/tt; \
+	start=$$(sed -n 's/^edge_a *= *\([0-9.eE+-]*\).*/\1/p' $$run/run.log); \
+	end=$$(sed -n 's/^edge_b *= *\([0-9.eE+-]*\).*/\1/p' $$run/run.log); \
+	test -n "$$start" && test -n "$$end" && \
+	gnuplot -e "data='$$run/supply_current.txt'; t0=$$start; t1=$$end; out='doc/plots/supply_current.png'" \
+	  scripts/plot_supply_current.gp
 
 # layout figures of the capacitor array and a comparator; needs the klayout module
 PYTHON_EXE ?= python3

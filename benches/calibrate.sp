@@ -6,7 +6,19 @@ Calibrate: supply ramp, reset release, trim search against the reference
 .control
 set num_threads=1
 save clk_out cal_done cal_err rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 half
+
+* stop at the figure
+* The run pauses when cal_done rises and ends 0.35 ms later, about eleven
+* periods, two or more past the ninth clock edge that the error is taken to.
+* Without cal_done it runs on to 6.4 ms and the measures below fail.
+stop when v(cal_done) > 0.6
 tran 20n 6.4m 0 100n
+if length(time) > 0
+  let cal_end = time[length(time) - 1] + 0.35m
+  delete all
+  stop when time > $&cal_end
+  resume
+end
 
 let vh = v(half)[0]
 meas tran release_s when v(rst_n)=$&vh rise=1

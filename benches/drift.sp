@@ -7,33 +7,36 @@ Drift: fixed code 54, free-running at 0, 27 and 70 C in one run
 set num_threads=1
 save clk_out half
 
-* 0 C
-option temp = 0
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_t0_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_t0_s when v(clk_out)=$&vh rise=9 td=100u
-destroy all
-reset
-
-* 27 C
-option temp = 27
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_t27_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_t27_s when v(clk_out)=$&vh rise=9 td=100u
-destroy all
-reset
-
-* 70 C
-option temp = 70
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_t70_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_t70_s when v(clk_out)=$&vh rise=9 td=100u
-
-echo "periods_t0 = 8"
-echo "periods_t27 = 8"
-echo "periods_t70 = 8"
+* Each temperature runs on a fresh start of the logic model.
+foreach tag 0 27 70
+  option temp = $tag
+  * stop at the figure: pause at 100 us and at the next two rising clock
+  * edges, then end half a period past the ninth
+  stop when time > 100u
+  tran 50n 520u 0 200n
+  let vh = v(half)[0]
+  let rises = 0
+  while rises < 2
+    delete all
+    stop when v(clk_out) < $&vh
+    resume
+    delete all
+    stop when v(clk_out) > $&vh
+    resume
+    let rises = rises + 1
+    if rises = 1
+      let first_rise = time[length(time) - 1]
+    end
+  end
+  let run_end = first_rise + 8.5 * (time[length(time) - 1] - first_rise)
+  delete all
+  stop when time > $&run_end
+  resume
+  meas tran edge_first_t{$tag}_s when v(clk_out)=$&vh rise=1 td=100u
+  meas tran edge_last_t{$tag}_s when v(clk_out)=$&vh rise=9 td=100u
+  echo "periods_t{$tag} = 8"
+  destroy all
+  reset
+end
 .endc
 .end

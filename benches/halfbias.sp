@@ -7,24 +7,45 @@ Halfbias: fixed code 54, comparator bias at full and at half current
 set num_threads=1
 save clk_out half
 
-* full bias
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-let lp_high = 2 * vh
-set lp_level = "$&lp_high"
-meas tran edge_first_full_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_full_s when v(clk_out)=$&vh rise=9 td=100u
-
-* half bias, on a fresh start of the logic model
-destroy all
-reset
-alter vlp dc = $lp_level
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_half_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_half_s when v(clk_out)=$&vh rise=9 td=100u
-
-echo "periods_full = 8"
-echo "periods_half = 8"
+* full bias, then half bias on a fresh start of the logic model
+foreach step 1 2
+  if $step = 1
+    set tag = full
+  else
+    set tag = half
+    alter vlp dc = $lp_level
+  end
+  * stop at the figure: pause at 100 us and at the next two rising clock
+  * edges, then end half a period past the ninth
+  stop when time > 100u
+  tran 50n 520u 0 200n
+  let vh = v(half)[0]
+  let rises = 0
+  while rises < 2
+    delete all
+    stop when v(clk_out) < $&vh
+    resume
+    delete all
+    stop when v(clk_out) > $&vh
+    resume
+    let rises = rises + 1
+    if rises = 1
+      let first_rise = time[length(time) - 1]
+    end
+  end
+  let run_end = first_rise + 8.5 * (time[length(time) - 1] - first_rise)
+  delete all
+  stop when time > $&run_end
+  resume
+  if $step = 1
+    let lp_high = 2 * vh
+    set lp_level = "$&lp_high"
+  end
+  meas tran edge_first_{$tag}_s when v(clk_out)=$&vh rise=1 td=100u
+  meas tran edge_last_{$tag}_s when v(clk_out)=$&vh rise=9 td=100u
+  echo "periods_{$tag} = 8"
+  destroy all
+  reset
+end
 .endc
 .end

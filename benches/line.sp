@@ -7,43 +7,37 @@ Line: fixed code 54, free-running at 1.4, 1.6, 1.8 and 1.95 V
 set num_threads=1
 save clk_out half
 
-* 1.4 V
-alter @vvdd[pwl] = [ 0 0 10u 1.4 ]
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_v140_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_v140_s when v(clk_out)=$&vh rise=9 td=100u
-destroy all
-reset
-
-* 1.6 V
-alter @vvdd[pwl] = [ 0 0 10u 1.6 ]
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_v160_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_v160_s when v(clk_out)=$&vh rise=9 td=100u
-destroy all
-reset
-
-* 1.8 V
-alter @vvdd[pwl] = [ 0 0 10u 1.8 ]
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_v180_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_v180_s when v(clk_out)=$&vh rise=9 td=100u
-destroy all
-reset
-
-* 1.95 V
-alter @vvdd[pwl] = [ 0 0 10u 1.95 ]
-tran 50n 520u 0 200n
-let vh = v(half)[0]
-meas tran edge_first_v195_s when v(clk_out)=$&vh rise=1 td=100u
-meas tran edge_last_v195_s when v(clk_out)=$&vh rise=9 td=100u
-
-echo "periods_v140 = 8"
-echo "periods_v160 = 8"
-echo "periods_v180 = 8"
-echo "periods_v195 = 8"
+* Each supply, in units of 10 mV, runs on a fresh start of the logic model.
+foreach tag 140 160 180 195
+  let supply = $tag / 100
+  alter @vvdd[pwl] = [ 0 0 10u $&supply ]
+  * stop at the figure: pause at 100 us and at the next two rising clock
+  * edges, then end half a period past the ninth
+  stop when time > 100u
+  tran 50n 520u 0 200n
+  let vh = v(half)[0]
+  let rises = 0
+  while rises < 2
+    delete all
+    stop when v(clk_out) < $&vh
+    resume
+    delete all
+    stop when v(clk_out) > $&vh
+    resume
+    let rises = rises + 1
+    if rises = 1
+      let first_rise = time[length(time) - 1]
+    end
+  end
+  let run_end = first_rise + 8.5 * (time[length(time) - 1] - first_rise)
+  delete all
+  stop when time > $&run_end
+  resume
+  meas tran edge_first_v{$tag}_s when v(clk_out)=$&vh rise=1 td=100u
+  meas tran edge_last_v{$tag}_s when v(clk_out)=$&vh rise=9 td=100u
+  echo "periods_v{$tag} = 8"
+  destroy all
+  reset
+end
 .endc
 .end

@@ -43,6 +43,8 @@ let outside = abs(i(vref) - iref_final) gt 0.01 * abs(iref_final)
 let settle_us = vecmax(time * outside) * 1e6
 if iref_final > 10n
   print settle_us
+  set wr_singlescale
+  wrdata startup.txt vref#branch
 else
   echo no bias current after the ramp
 end

@@ -35,7 +35,7 @@ The results in the first table are from the schematic, before the core was drawn
      - high
      - The reference watchdog ran outside the search, so losing the radio after calibration replaced a good code.
      - Watchdogs run only during the search. ref_clk is ignored after cal_done and under trim_load.
-     - Logic testbench cases with the reference stopped after cal_done and absent under trim_load. Both cases pass in rtl/tb (55 checks).
+     - Logic testbench cases with the reference stopped after cal_done and absent under trim_load. Both passed in the first behavioural testbench (55 checks), and both pass in the logic bench around the real-number model that replaced it (cases lost after cal_done and under trim_load).
    * - R5
      - low
      - A reference arriving after the 64-period timeout left a permanent error.
@@ -122,7 +122,7 @@ Unless a row says otherwise, its results are from whole-circuit or block benches
      - medium
      - The plan said both that precharge runs only while the comparator is high and that it stays on for a timer length after the comparator falls.
      - One order: precharge starts if the comparator is high when compensation begins, ext rises when it falls, discharge starts at done, and a comparator already low at the begin goes straight to discharge.
-     - Logic testbench case with the comparator low when its compensation begins, on both sides (66 checks pass). compensation bench: the order holds at three corners with lp low and high.
+     - Logic testbench case with the comparator low when its compensation begins, on both sides (66 checks passed in the first behavioural testbench; the logic bench around the model keeps it as case low_at_begin). compensation bench: the order holds at three corners with lp low and high.
    * - R14
      - high
      - With the passives against the transistors the search ended at codes 124 and 13, and the mismatch spread of about 3 % (sigma) at a fixed code needed 10 % more range on either side.

@@ -40,6 +40,8 @@ module fogtick_ctrl_phase (
   logic start1_timer, start1_hold, start2_timer, start2_hold, start1, start2;
   logic skip1_timer, skip1_hold, skip2_timer, skip2_hold;
   logic discharging1, discharging2, held1, held2, precharging1, precharging2;
+  logic hold1_set, hold1_free, hold2_set, hold2_free, release1, release2;
+  logic ramped1, ramped2;
   logic hold1_now, hold2_now;
   logic ramp1, ramp2, discharge1, discharge2;
   logic ext1_restart, ext2_restart, ext1_gated, ext2_gated;
@@ -53,10 +55,12 @@ module fogtick_ctrl_phase (
 
   // Late compensation
   // late1 is side 1 still open when side 2's ramp ends, and late2 the mirror
-  // case. Each data input holds its value across the clock edge: side 2 stays
-  // held through that edge when side 1 is open. Reset sets late1, so power-up runs the late1 sequence. Each is taken
-  // back on the first done of the other side's timer, which runs during the
-  // clear, and may be set again after that timer's next done.
+  // case. c1 rising at the end of side 1's compensation can come within a
+  // gate delay of that c2 edge, so late1 is the only flip-flop that reads
+  // held1 there, and the rest of the sequence follows from its output. Reset
+  // sets late1, so power-up runs the late1 sequence. Each is taken back on
+  // the first done of the other side's timer, which runs during the clear,
+  // and may be set again after that timer's next done.
   fogtick_ctrl_keep_dfbbp u_late1 (
     .clk(c2), .d(late1 | (run & held2 & ~held1)), .set_n(reset_n), .reset_n(late1_taken_n),
     .q(late1)
@@ -159,10 +163,21 @@ module fogtick_ctrl_phase (
       skip2_hold  <= skip2_hold | (clear_end2 & hold1_now & ~second1 & ~c2);
     end
 
+  // A skip lasts until its side's first ramp starts. Ending it at run would
+  // drop discharging on the same edge that raises held, and pre would pulse
+  // if held came later.
+  always_ff @(negedge c1 or negedge clear_n)
+    if (!clear_n) ramped1 <= 1'b0;
+    else          ramped1 <= ramped1 | ramping1;
+
+  always_ff @(negedge c2 or negedge clear_n)
+    if (!clear_n) ramped2 <= 1'b0;
+    else          ramped2 <= ramped2 | ramping2;
+
   assign start1 = start1_timer | start1_hold | run;
   assign start2 = start2_timer | start2_hold | run;
-  assign skip1  = (skip1_timer | skip1_hold) & ~run;
-  assign skip2  = (skip2_timer | skip2_hold) & ~run;
+  assign skip1  = (skip1_timer | skip1_hold) & ~ramped1;
+  assign skip2  = (skip2_timer | skip2_hold) & ~ramped2;
 
   // Phase pair
   // Side 1 ramps while phase1 equals phase2. A side toggles its own flip-flop
@@ -187,13 +202,14 @@ module fogtick_ctrl_phase (
 
   // Compensation of side 1
   // Each side steps through four states, one bit at a time: precharge
-  // (held1 and discharging1 low), discharge, held, ramping. The ramp end
-  // begins the next precharge, unless side 2 is late, when the side stays
-  // held until the restart clears it. cross1 starts the timer when c1 falls and stays
-  // up until c1 falls at the start of the next ramp, so that event ends done1.
-  // No data input here depends on a flip-flop of its own clock in a way that
-  // changes it just after the edge, because the comparator and timer edges
-  // are slower than a clock tree's.
+  // (held1 and discharging1 low), discharge, held, ramping. After its ramp
+  // the side stays held until side 2's ramp starts, which begins the next
+  // precharge. If side 2 is late, late2 restarts the sequence instead.
+  // cross1 starts the timer when c1 falls and stays up until c1 falls at the
+  // start of the next ramp, so that event ends done1.
+  // Some data inputs move just after their own clock edge through a
+  // flip-flop of the same clock (hold1_now after hold1_set, for one). Those
+  // are ordinary same-clock paths for the flow's hold check, not races.
   assign discharging1 = (toggle1 ^ base1) | skip1;
   assign precharging1 = enable1 & start1 & ~held1 & ~discharging1;
 
@@ -209,9 +225,21 @@ module fogtick_ctrl_phase (
     if (!clear_n) base1 <= 1'b0;
     else          base1 <= held1 ? toggle1 : base1;
 
+  // held1 is the parity of two flip-flops, so each event moves one of them.
+  // c1 rising sets it at the end of the compensation. Once side 1 has ramped
+  // (discharging1 low again), it is released when c2 falls at the start of
+  // side 2's ramp, not at the end of side 1's own ramp, because whether
+  // side 2 had held by then is decided by late2 alone.
+  assign held1    = hold1_set ^ hold1_free;
+  assign release1 = ramping2 & held1 & ~discharging1;
+
   always_ff @(posedge c1 or negedge clear_n)
-    if (!clear_n) held1 <= 1'b0;
-    else          held1 <= ramping1 ? held1 & ~held2 : (held1 | hold1_now);
+    if (!clear_n) hold1_set <= 1'b0;
+    else          hold1_set <= hold1_now ? ~hold1_free : hold1_set;
+
+  always_ff @(negedge c2 or negedge clear_n)
+    if (!clear_n) hold1_free <= 1'b0;
+    else          hold1_free <= release1 ? hold1_set : hold1_free;
 
   // Compensation of side 2
   assign discharging2 = (toggle2 ^ base2) | skip2;
@@ -229,9 +257,16 @@ module fogtick_ctrl_phase (
     if (!clear_n) base2 <= 1'b0;
     else          base2 <= held2 ? toggle2 : base2;
 
+  assign held2    = hold2_set ^ hold2_free;
+  assign release2 = ramping1 & held2 & ~discharging2;
+
   always_ff @(posedge c2 or negedge clear_n)
-    if (!clear_n) held2 <= 1'b0;
-    else          held2 <= ramping2 ? held2 & ~held1 : (held2 | hold2_now);
+    if (!clear_n) hold2_set <= 1'b0;
+    else          hold2_set <= hold2_now ? ~hold2_free : hold2_set;
+
+  always_ff @(negedge c1 or negedge clear_n)
+    if (!clear_n) hold2_free <= 1'b0;
+    else          hold2_free <= release2 ? hold2_set : hold2_free;
 
   // Timer starts
   // The clear runs one timer at a time, each ended by the next event of the
@@ -269,11 +304,11 @@ module fogtick_ctrl_phase (
   );
 
   fogtick_ctrl_match #(.INVERT(1'b1)) u_dis1 (
-    .enable(enable1 & discharging1), .a(held1), .b(1'b0), .y(discharge1), .y_n()
+    .enable(enable1 & discharging1), .a(hold1_set), .b(hold1_free), .y(discharge1), .y_n()
   );
 
   fogtick_ctrl_match #(.INVERT(1'b1)) u_dis2 (
-    .enable(enable2 & discharging2), .a(held2), .b(1'b0), .y(discharge2), .y_n()
+    .enable(enable2 & discharging2), .a(hold2_set), .b(hold2_free), .y(discharge2), .y_n()
   );
 
   fogtick_ctrl_keep_and3 u_chg1 (.a(reset_n), .b(clear_n), .c(ramp1), .y(chg1));

@@ -21,14 +21,18 @@ module fogtick_ctrl_search (
   localparam logic [4:0]  SETTLE_EDGES = 5'd2;
   localparam logic [4:0]  PERIODS      = 5'd16;
   localparam logic [6:0]  START_CODE   = 7'd64;
+  localparam int          MISSING_BIT  = 6;
 
   typedef enum logic [1:0] {WAIT, SETTLE, COUNT, DONE} state_t;
 
   logic        load_strap, load;
   logic        gated_clk;
-  logic        ref_seen;
-  logic [6:0]  idle_periods;
+  logic        beat;
+  logic [1:0]  beat_sync;
+  logic        beat_last;
+  logic [MISSING_BIT:0] idle_periods;
   logic        no_ref;
+  logic [1:0]  no_ref_sync;
 
   state_t      state;
   logic [2:0]  sync;
@@ -56,15 +60,26 @@ module fogtick_ctrl_search (
   );
 
   // Missing reference
-  // Counted in oscillator periods because ref_clk may be absent. ref_seen
-  // changes only once, so a late sample costs at most one count.
+  // Counted in oscillator periods because ref_clk may be absent. The
+  // reference domain flips beat once per oscillator edge that it sees, and
+  // every flip restarts the count, so the count runs for the whole search and
+  // a reference that stops at any point raises no_ref after 64 periods.
+  // done_q and load_strap change once, so a late sample costs one count.
   always_ff @(posedge osc or negedge rst_n)
-    if (!rst_n)
+    if (!rst_n) begin
+      beat_sync    <= '0;
+      beat_last    <= 1'b0;
       idle_periods <= '0;
-    else if (!ref_seen && !load_strap && !no_ref)
-      idle_periods <= idle_periods + 7'd1;
+    end else begin
+      beat_sync <= {beat_sync[0], beat};
+      beat_last <= beat_sync[1];
+      if (load_strap || done_q || beat_sync[1] != beat_last)
+        idle_periods <= '0;
+      else if (!no_ref)
+        idle_periods <= idle_periods + 1'b1;
+    end
 
-  assign no_ref = idle_periods[6];
+  assign no_ref = idle_periods[MISSING_BIT];
 
   // Measurement arithmetic
   logic [11:0] measured;
@@ -104,25 +119,35 @@ module fogtick_ctrl_search (
 
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
-      state      <= WAIT;
-      sync       <= '0;
-      ref_seen   <= 1'b0;
-      cycles     <= '0;
-      gap        <= '0;
-      edges      <= '0;
-      bit_index  <= 3'd6;
-      neighbour  <= 1'b0;
-      code       <= START_CODE;
-      prev_code  <= '0;
-      prev_count <= '0;
-      done_q     <= 1'b0;
-      err_q      <= 1'b0;
+      state       <= WAIT;
+      sync        <= '0;
+      beat        <= 1'b0;
+      no_ref_sync <= '0;
+      cycles      <= '0;
+      gap         <= '0;
+      edges       <= '0;
+      bit_index   <= 3'd6;
+      neighbour   <= 1'b0;
+      code        <= START_CODE;
+      prev_code   <= '0;
+      prev_count  <= '0;
+      done_q      <= 1'b0;
+      err_q       <= 1'b0;
     end else begin
-      sync     <= {sync[1:0], osc};
-      ref_seen <= 1'b1;
-      gap      <= osc_edge ? 12'd0 : gap + 12'd1;
+      sync        <= {sync[1:0], osc};
+      beat        <= beat ^ osc_edge;
+      no_ref_sync <= {no_ref_sync[0], no_ref};
+      gap         <= osc_edge ? 12'd0 : gap + 12'd1;
 
-      if (&gap) begin
+      if (no_ref_sync[1]) begin
+        // Reference back after a gap: flag it and search again from the MSB
+        err_q     <= 1'b1;
+        state     <= WAIT;
+        cycles    <= '0;
+        bit_index <= 3'd6;
+        neighbour <= 1'b0;
+        code      <= START_CODE;
+      end else if (&gap) begin
         // Oscillator stall
         err_q     <= 1'b1;
         state     <= WAIT;

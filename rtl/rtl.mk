@@ -1,18 +1,15 @@
-# fogtick_ctrl: d_cosim model, gate-level SPICE view, testbench and gate-level run
+# fogtick_ctrl: d_cosim model, gate-level SPICE view, logic bench, gate-level and reset runs
 # Run from the project root, alone (make -f rtl/rtl.mk) or included by the project Makefile.
 
 ctrl_saved_goal := $(.DEFAULT_GOAL)
 
 CTRL_RTL    := $(sort $(wildcard rtl/fogtick_ctrl*.sv))
 CTRL_COSIM  := rtl/fogtick_cosim.sv
-CTRL_TB     := rtl/tb/fogtick_ctrl_tb.sv
 CTRL_BUILD  := build
 NGSPICE     ?= ngspice
 YOSYS       ?= yosys
-IVERILOG    ?= iverilog
-VVP         ?= vvp
 
-.PHONY: ctrl ctrl-cosim ctrl-cells ctrl-test ctrl-gate-test
+.PHONY: ctrl ctrl-cosim ctrl-cells ctrl-test ctrl-gate-test ctrl-reset-test
 
 ctrl: ctrl-cosim ctrl-cells ctrl-test
 
@@ -36,19 +33,21 @@ $(CTRL_BUILD)/fogtick_ctrl_cells.spice: $(CTRL_RTL) scripts/ctrl_to_spice.tcl rt
 	mkdir -p $(CTRL_BUILD)
 	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l $(CTRL_BUILD)/fogtick_ctrl_cells.log -c scripts/ctrl_to_spice.tcl
 
-$(CTRL_BUILD)/fogtick_ctrl_tb.vvp: $(CTRL_RTL) $(CTRL_TB)
+# The logic bench runs fogtick_ctrl around the real-number model of the core.
+ctrl-test:
 	mkdir -p $(CTRL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s fogtick_ctrl_tb -o $@ $(CTRL_RTL) $(CTRL_TB)
-
-ctrl-test: $(CTRL_BUILD)/fogtick_ctrl_tb.vvp
-	$(VVP) -n $< | tee $(CTRL_BUILD)/fogtick_ctrl_tb.log
-	tail -1 $(CTRL_BUILD)/fogtick_ctrl_tb.log | grep -q ' 0 failed$$'
+	tclsh scripts/logic_bench.tcl | tee $(CTRL_BUILD)/fogtick_logic_bench.log
+	grep -q '^failures = 0$$' $(CTRL_BUILD)/fogtick_logic_bench.log
 
 # Gate-level run: the monitors' own known answers first, then the delayed
 # netlist against the RTL at three delay seeds.
 ctrl-gate-test: $(CTRL_BUILD)/fogtick_ctrl_cells.spice
 	tclsh tests/test_gate_monitor.tcl
 	tclsh scripts/gate_test.tcl
+
+ctrl-reset-test: $(CTRL_BUILD)/fogtick_ctrl_cells.spice
+	tclsh scripts/reset_test.tcl | tee $(CTRL_BUILD)/fogtick_ctrl_reset.log
+	grep -q '^unknown_outputs = 0$$' $(CTRL_BUILD)/fogtick_ctrl_reset.log
 
 ifneq ($(ctrl_saved_goal),)
 .DEFAULT_GOAL := $(ctrl_saved_goal)

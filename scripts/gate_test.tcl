@@ -38,8 +38,29 @@ proc run_seed {seed} {
   if {![string match "*gate testbench finished*" $log]} {
     lappend problems "testbench did not finish"
   }
+  # Race cases
+  # A race violates some flip-flop's window by design, so window hits after
+  # the race marker are printed and counted, while pulses and the race
+  # checks themselves still fail.
+  set racing 0
+  set window_hits {}
+  set races 0
   foreach line [split $log "\n"] {
-    if {[string match MONITOR* $line]} { lappend problems $line }
+    if {$line eq "race cases"} { set racing 1 }
+    if {[regexp {^race side [12] -?[0-9.]+ ns:} $line]} {
+      incr races
+      puts "seed $seed: $line"
+    }
+    if {![string match MONITOR* $line]} continue
+    if {$racing && [regexp {^MONITOR (setup|hold) (\S+)} $line -> kind flop]} {
+      dict incr window_hits $flop
+    } else {
+      lappend problems $line
+    }
+  }
+  if {$races != 14} { lappend problems "$races race cases ran, not 14" }
+  if {[dict size $window_hits] > 0} {
+    puts "seed $seed: window hits in the race cases: $window_hits"
   }
   foreach run {rtl gate} {
     if {![regexp "periods_$run = (\[0-9\]+)" $log -> periods]} {

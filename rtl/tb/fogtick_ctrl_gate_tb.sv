@@ -43,6 +43,14 @@ module fogtick_gate_plant #(
   logic late_kick = 1'b0, low_kick = 1'b0;
   int   periods = 0;
   int   log_file;
+  logic logging = 1'b1;
+
+  // Races: with race_arm1, c1 ends side 1's compensation race_offset ns after
+  // c2 ends side 2's ramp; race_arm2 is the mirror case.
+  logic race_arm1 = 1'b0, race_arm2 = 1'b0, race_hold1 = 1'b0, race_hold2 = 1'b0;
+  real  race_offset = 0.0;
+  int   races = 0, restarts = 0, conflicts = 0;
+  real  last_rise = 0.0, period = 0.0;
 
   initial begin
     c1 = 1'b0;
@@ -62,17 +70,24 @@ module fogtick_gate_plant #(
     if (rst1) ramp1 = 0.0; else if (chg1) ramp1 = ramp1 + slope * STEP;
     if (rst2) ramp2 = 0.0; else if (chg2) ramp2 = ramp2 + slope * STEP;
 
+    // An armed race holds the discharge just above V_thr until the other ramp
+    // ends. It is taken only before the comparator has seen the crossing,
+    // because pulling a comparator down after its rise is no circuit's event.
+    if (race_arm1 && dis1 && chg2 && !raw1) race_hold1 = 1'b1;
+    if (race_arm2 && dis2 && chg1 && !raw2) race_hold2 = 1'b1;
     if (clr1) hold1 = 0.0;
     else if (pre1) hold1 = hold1 + 4.0 * slope * STEP;
+    else if (dis1 && race_hold1) hold1 = (hold1 > 1.001 * V_THR) ? hold1 - slope * STEP : hold1;
     else if (dis1) hold1 = (hold1 > slope * STEP) ? hold1 - slope * STEP : 0.0;
     if (clr1) hold2 = 0.0;
     else if (pre2) hold2 = hold2 + 4.0 * slope * STEP;
+    else if (dis2 && race_hold2) hold2 = (hold2 > 1.001 * V_THR) ? hold2 - slope * STEP : hold2;
     else if (dis2) hold2 = (hold2 > slope * STEP) ? hold2 - slope * STEP : 0.0;
 
     plus1 = sel1 ? ramp1 : V_THR;
     plus2 = sel2 ? ramp2 : V_THR;
-    raw1 = bias_up && (plus1 > hold1);
-    raw2 = bias_up && !stuck2 && (plus2 > hold2);
+    raw1 = bias_up && !race_hold1 && (plus1 > hold1);
+    raw2 = bias_up && !stuck2 && !race_hold2 && (plus2 > hold2);
 
     if (!ext1) timer1 = 0.0; else if (bias_up) timer1 = timer1 + STEP;
     if (!ext2) timer2 = 0.0; else if (bias_up) timer2 = timer2 + STEP;
@@ -82,6 +97,42 @@ module fogtick_gate_plant #(
 
   always @(raw1) c1 <= #(T_COMP) raw1;
   always @(raw2) c2 <= #(T_COMP) raw2;
+
+  always @(posedge raw2)
+    if (race_hold1 && chg2) begin
+      race_arm1 = 1'b0;
+      races++;
+      #(T_COMP + race_offset) c1 = 1'b1;
+      hold1 = 0.999 * V_THR;
+      race_hold1 = 1'b0;
+    end
+
+  always @(posedge raw1)
+    if (race_hold2 && chg1) begin
+      race_arm2 = 1'b0;
+      races++;
+      #(T_COMP + race_offset) c2 = 1'b1;
+      hold2 = 0.999 * V_THR;
+      race_hold2 = 1'b0;
+    end
+
+  // Output rules
+  // Cell delays let two outputs overlap for a few ns at a switch, so only a
+  // conflict seen at two samples in a row counts.
+  logic conflict = 1'b0, conflict_before = 1'b0;
+
+  always #(STEP) begin
+    conflict = (chg1 && chg2) || (chg1 && rst1) || (chg2 && rst2) || (sel1 != chg1) ||
+               (sel2 != chg2) || (pre1 && dis1) || (pre2 && dis2);
+    if (conflict && conflict_before) conflicts++;
+    conflict_before = conflict;
+  end
+
+  always @(posedge clr1) if (rst_n) restarts++;
+  always @(posedge clk_out) begin
+    period = $realtime - last_rise;
+    last_rise = $realtime;
+  end
 
   // Late compensation: hold 1 pushed far above V_thr at the end of a side 1 ramp
   always @(negedge chg1)
@@ -101,16 +152,16 @@ module fogtick_gate_plant #(
 
   // Events
   always @(posedge clk_out) periods++;
-  always @(clk_out) $fdisplay(log_file, "%0.3f clk_out %b", $realtime, clk_out);
-  always @(chg1)    $fdisplay(log_file, "%0.3f chg1 %b", $realtime, chg1);
-  always @(chg2)    $fdisplay(log_file, "%0.3f chg2 %b", $realtime, chg2);
-  always @(dis1)    $fdisplay(log_file, "%0.3f dis1 %b", $realtime, dis1);
-  always @(dis2)    $fdisplay(log_file, "%0.3f dis2 %b", $realtime, dis2);
-  always @(pre1)    $fdisplay(log_file, "%0.3f pre1 %b", $realtime, pre1);
-  always @(pre2)    $fdisplay(log_file, "%0.3f pre2 %b", $realtime, pre2);
-  always @(ext1)    $fdisplay(log_file, "%0.3f ext1 %b", $realtime, ext1);
-  always @(ext2)    $fdisplay(log_file, "%0.3f ext2 %b", $realtime, ext2);
-  always @(clr1)    $fdisplay(log_file, "%0.3f clr1 %b", $realtime, clr1);
+  always @(clk_out) if (logging) $fdisplay(log_file, "%0.3f clk_out %b", $realtime, clk_out);
+  always @(chg1)    if (logging) $fdisplay(log_file, "%0.3f chg1 %b", $realtime, chg1);
+  always @(chg2)    if (logging) $fdisplay(log_file, "%0.3f chg2 %b", $realtime, chg2);
+  always @(dis1)    if (logging) $fdisplay(log_file, "%0.3f dis1 %b", $realtime, dis1);
+  always @(dis2)    if (logging) $fdisplay(log_file, "%0.3f dis2 %b", $realtime, dis2);
+  always @(pre1)    if (logging) $fdisplay(log_file, "%0.3f pre1 %b", $realtime, pre1);
+  always @(pre2)    if (logging) $fdisplay(log_file, "%0.3f pre2 %b", $realtime, pre2);
+  always @(ext1)    if (logging) $fdisplay(log_file, "%0.3f ext1 %b", $realtime, ext1);
+  always @(ext2)    if (logging) $fdisplay(log_file, "%0.3f ext2 %b", $realtime, ext2);
+  always @(clr1)    if (logging) $fdisplay(log_file, "%0.3f clr1 %b", $realtime, clr1);
 
 endmodule
 
@@ -177,6 +228,43 @@ module fogtick_ctrl_gate_tb;
     #(REF_HALF) ref_clk = 1'b0;
   end
 
+  // One race per offset in ns, the racing compensation's edge against the
+  // other side's ramp end, in both orders and for each side
+  real race_offsets[] = '{-0.9, -0.5, -0.2, 0.0, 0.2, 0.5, 0.9};
+
+  task automatic race_case(input int side, input real offset);
+    real nominal_rtl, nominal_gate;
+    int  restarts_rtl, restarts_gate;
+    nominal_rtl = plant_rtl.period;
+    nominal_gate = plant_gate.period;
+    restarts_rtl = plant_rtl.restarts;
+    restarts_gate = plant_gate.restarts;
+    plant_rtl.race_offset = offset;
+    plant_gate.race_offset = offset;
+    plant_rtl.race_arm1 = side == 1;
+    plant_gate.race_arm1 = side == 1;
+    plant_rtl.race_arm2 = side == 2;
+    plant_gate.race_arm2 = side == 2;
+    #600000;
+    $display("race side %0d %0.1f ns: %0d and %0d races, %0d and %0d restarts, period %0.1f and %0.1f ns",
+             side, offset, plant_rtl.races, plant_gate.races, plant_rtl.restarts - restarts_rtl,
+             plant_gate.restarts - restarts_gate, plant_rtl.period, plant_gate.period);
+    if (plant_rtl.race_arm1 || plant_gate.race_arm1 || plant_rtl.race_arm2 || plant_gate.race_arm2)
+      $display("MONITOR race side %0d %0.1f ns not reached", side, offset);
+    if (plant_rtl.restarts - restarts_rtl > 1 || plant_gate.restarts - restarts_gate > 1)
+      $display("MONITOR race side %0d %0.1f ns restarted more than once", side, offset);
+    if ($realtime - plant_rtl.last_rise > 2.0 * nominal_rtl ||
+        $realtime - plant_gate.last_rise > 2.0 * nominal_gate)
+      $display("MONITOR race side %0d %0.1f ns stopped the clock", side, offset);
+    if (plant_rtl.period < 0.999 * nominal_rtl || plant_rtl.period > 1.001 * nominal_rtl ||
+        plant_gate.period < 0.999 * nominal_gate || plant_gate.period > 1.001 * nominal_gate)
+      $display("MONITOR race side %0d %0.1f ns left the period at %0.1f and %0.1f ns", side, offset,
+               plant_rtl.period, plant_gate.period);
+    if (plant_rtl.conflicts > 0 || plant_gate.conflicts > 0)
+      $display("MONITOR race side %0d %0.1f ns output conflicts %0d and %0d", side, offset, plant_rtl.conflicts,
+               plant_gate.conflicts);
+  endtask
+
   // A timer's done follows its ext, so ext carries the done pulse rule too.
   fogtick_gate_pulse_monitor #(.NAME("ext1")) pulse_ext1 (.net(gate_ext1));
   fogtick_gate_pulse_monitor #(.NAME("ext2")) pulse_ext2 (.net(gate_ext2));
@@ -232,6 +320,20 @@ module fogtick_ctrl_gate_tb;
 
     $display("periods_rtl = %0d", plant_rtl.periods);
     $display("periods_gate = %0d", plant_gate.periods);
+
+    // Race cases
+    // The two views may resolve a race differently, so their events are no
+    // longer compared. Each must keep its outputs legal and its clock going.
+    plant_rtl.logging = 1'b0;
+    plant_gate.logging = 1'b0;
+    $display("race cases");
+    rst_n = 1'b0;
+    trim_load = 1'b1;
+    ref_run = 1'b0;
+    #2000 rst_n = 1'b1;
+    #1000000;
+    foreach (race_offsets[index]) race_case(1, race_offsets[index]);
+    foreach (race_offsets[index]) race_case(2, race_offsets[index]);
     $display("gate testbench finished");
     $finish(0);
   end

@@ -1,0 +1,21 @@
+Whole circuit at one fixed code with trim_load high, the logic through d_cosim
+.include @HEADER@
+.include @NETLIST@
+.include @DIR@/kit_cells.spice
+.param code = @CODE@ load = 1 ref_on = 0 lp_on = 0
+.include @DIR@/pins.spice
+.include @DIR@/logic_cosim.spice
+
+.control
+set num_threads=1
+option temp = @TEMP@
+save clk_out half
+tran 50n @TSTOP@ 0 200n
+let vh = v(half)[0]
+meas tran edge_1 when v(clk_out)=$&vh rise=1
+meas tran edge_2 when v(clk_out)=$&vh rise=2
+meas tran edge_3 when v(clk_out)=$&vh rise=3
+meas tran edge_4 when v(clk_out)=$&vh rise=4
+meas tran edge_5 when v(clk_out)=$&vh rise=5
+.endc
+.end

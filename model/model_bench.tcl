@@ -1,0 +1,228 @@
+# Model bench: fit fogtick_osc from block runs at one corner, sweep it, and compare with the transistors
+source [file join [file dirname [info script]] bench_lib.tcl]
+
+bench::setup
+set dir $bench::dir
+set root $bench::root
+set corner $bench::corner
+set vdd_c [expr {double($bench::vdd)}]
+set temp_c [expr {double($bench::temp)}]
+set inom 100e-9
+set codes_bias {0 32 64 96 127}
+set codes_whole {0 32 64 96 127}
+set code_mid 64
+
+# Shared includes
+set cosim [file join $root build fogtick_cosim.so]
+if {![file exists $cosim]} { bench::fail "$cosim is missing (make ctrl-cosim)" }
+set handle [open [file join $dir kit_cells.spice] w]
+puts $handle [bench::kit_cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}]
+close $handle
+foreach file {pins.spice logic_cosim.spice} {
+  set handle [open [file join $root benches $file] r]
+  set text [read $handle]
+  close $handle
+  set handle [open [file join $dir $file] w]
+  puts -nonewline $handle [string map [list {$ROOT} $root] $text]
+  close $handle
+}
+
+proc label {value} { return [string map {. p} [format %g $value]] }
+proc show {name value} { puts "$name = [format %.6g $value]" }
+
+# Trim resistor at 0, 27 and 70 C
+set vrt 0.45
+bench::spice [bench::deck trim.sp trim.sp [list VRT $vrt]]
+set params [dict create corner_temp $temp_c corner_vdd $vdd_c]
+foreach point {0 27 70} {
+  set r [bench::read_trim [file join $dir trim_t$point.dat] $vrt]
+  foreach {name value} [bench::segments $r] { dict set params $name.t$point $value }
+}
+
+# Conditions: temperatures at the corner's supply, supplies at its temperature
+set conditions {}
+foreach point {0 27 70} { lappend conditions [list $point $vdd_c t$point] }
+foreach point {1.4 1.8 1.95} { lappend conditions [list $temp_c $point v[string map {. p} $point]] }
+set unique [dict create]
+foreach condition $conditions {
+  lassign $condition t v
+  dict set unique "[label $t]_[label $v]" [list $t $v]
+}
+
+# Bias at five codes, each condition
+set bias [dict create]
+dict for {key point} $unique {
+  lassign $point t v
+  set values [bench::spice [bench::deck bias.sp bias_$key.sp [list TEMP $t VDD $v]]]
+  foreach code $codes_bias {
+    bench::need $values [list iref_$code vref_$code vthr_$code iramp_$code idis_$code ipre_$code] bias_$key.sp
+  }
+  dict set bias $key $values
+}
+
+proc bias_fit {values codes inom} {
+  set lnis {}; set vrefs {}; set ratios {}; set kramps {}; set kdis {}; set kpre {}
+  foreach code $codes {
+    set i [expr {abs([dict get $values iref_$code])}]
+    if {$i < 1e-9} { bench::fail "no bias current at code $code" }
+    lappend lnis [expr {log($i / $inom)}]
+    lappend vrefs [dict get $values vref_$code]
+    lappend ratios [expr {[dict get $values vthr_$code] / [dict get $values vref_$code]}]
+    lappend kramps [expr {abs([dict get $values iramp_$code]) / $i}]
+    lappend kdis [expr {abs([dict get $values idis_$code]) / $i}]
+    lappend kpre [expr {abs([dict get $values ipre_$code]) / $i}]
+  }
+  lassign [bench::line_fit $lnis $vrefs] vref_ref vref_slope
+  lassign [bench::line_fit $lnis $ratios] thr_ratio thr_ratio_slope
+  lassign [bench::line_fit $lnis $kramps] kramp kramp_slope
+  lassign [bench::line_fit $lnis $kdis] kdis_a kdis_b
+  lassign [bench::line_fit $lnis $kpre] kpre_a kpre_b
+  set n [llength $codes]
+  set kdis_mean 0.0; foreach x $kdis { set kdis_mean [expr {$kdis_mean + $x / $n}] }
+  set kpre_mean 0.0; foreach x $kpre { set kpre_mean [expr {$kpre_mean + $x / $n}] }
+  return [list vref_ref $vref_ref vref_slope $vref_slope thr_ratio $thr_ratio \
+    thr_ratio_slope $thr_ratio_slope kramp $kramp kramp_slope $kramp_slope kdis $kdis_mean kpre $kpre_mean]
+}
+
+foreach condition $conditions {
+  lassign $condition t v suffix
+  foreach {name value} [bias_fit [dict get $bias "[label $t]_[label $v]"] $codes_bias $inom] {
+    dict set params $name.$suffix $value
+  }
+}
+
+# Ramp and hold slopes in the core at the corner, every leaf attached
+set key_c "[label $temp_c]_[label $vdd_c]"
+set corner_bias [dict get $bias $key_c]
+set vthr_mid [dict get $corner_bias vthr_$code_mid]
+set iramp_mid [expr {abs([dict get $corner_bias iramp_$code_mid])}]
+set idis_mid [expr {abs([dict get $corner_bias idis_$code_mid])}]
+set vlow 0.05
+set vhigh [expr {0.9 * $vthr_mid}]
+
+proc slope_run {name code temp vdd vlow vhigh pre2 dis2} {
+  set values [bench::spice [bench::deck slope.sp $name.sp [list TEMP $temp VDD $vdd CODE $code \
+    VLOW $vlow VHIGH [format %.4f $vhigh] TSTOP 142u PRE2_PWL $pre2 DIS2_PWL $dis2]]]
+  bench::need $values {start_s low_s high_s hold_a hold_b off_s hold_after} $name.sp
+  set slope [expr {($vhigh - $vlow) / ([dict get $values high_s] - [dict get $values low_s])}]
+  set hold_slope [expr {([dict get $values hold_a] - [dict get $values hold_b]) / 9e-6}]
+  if {$slope <= 0 || $hold_slope <= 0} { bench::fail "$name.sp: ramp or hold slope is not positive" }
+  set residue [expr {$vlow - $slope * ([dict get $values low_s] - [dict get $values start_s])}]
+  set step [expr {[dict get $values hold_after] - ([dict get $values hold_b] \
+    - $hold_slope * ([dict get $values off_s] - 139e-6))}]
+  return [list $slope $hold_slope $residue $step]
+}
+
+# A first ramp with side 2 idle sets the slope of the comparator runs
+lassign [slope_run slope_idle $code_mid $temp_c $vdd_c $vlow $vhigh "0 0" "0 0"] slope hold_slope
+
+# Comparator delays and the timer, each condition, stored at 100 nA. The
+# compensation-mode rise is kept as the hold it leaves below V_thr, divided by
+# the model's discharge slope, so that the model's V_comp is the circuit's.
+set delay_names {fall_clock rise_clock fall_comp fall_clock_lp rise_clock_lp fall_comp_lp timer_s}
+set delays [dict create]
+dict for {key point} $unique {
+  lassign $point t v
+  set values_bias [dict get $bias $key]
+  set ratio [expr {abs([dict get $values_bias iramp_$code_mid]) / $iramp_mid}]
+  set slope_here [expr {$slope * $ratio}]
+  set vthr_here [dict get $values_bias vthr_$code_mid]
+  set tstop [expr {71e-6 + $vthr_here / $slope_here + 4e-6}]
+  set values [bench::spice [bench::deck comparator.sp comparator_$key.sp [list TEMP $t VDD $v CODE $code_mid \
+    SLOPE [format %.6g $slope_here] HOLD_START [format %.6g [expr {-0.4e-6 * $slope_here}]] \
+    TSTOP [format %.3fu [expr {$tstop * 1e6}]]]]]
+  bench::need $values [concat $delay_names {iref_a iref_b vthr_a vthr_b hold_full hold_half}] comparator_$key.sp
+  set scale [expr {abs([dict get $values iref_a]) / $inom}]
+  set stored [dict create]
+  foreach name $delay_names {
+    set delay [dict get $values $name]
+    if {$delay <= 0} { bench::fail "comparator_$key.sp: $name is not positive" }
+    dict set stored [string map {_s {}} $name] [expr {$delay * $scale}]
+  }
+  set hold_slope_here [expr {$hold_slope * abs([dict get $values_bias idis_$code_mid]) / $idis_mid}]
+  foreach {name vthr hold} {rise_comp vthr_a hold_full rise_comp_lp vthr_b hold_half} {
+    set delay [expr {([dict get $values $vthr] - [dict get $values $hold]) / $hold_slope_here}]
+    if {$delay <= 0} { bench::fail "comparator_$key.sp: the hold ends above V_thr" }
+    dict set stored $name [expr {$delay * $scale}]
+  }
+  dict set delays $key $stored
+}
+foreach condition $conditions {
+  lassign $condition t v suffix
+  dict for {name value} [dict get $delays "[label $t]_[label $v]"] { dict set params $name.$suffix $value }
+}
+
+# The ramp again, with side 2 compensating during it as in operation: the
+# precharge and discharge switch the mirror's large outputs, which moves
+# V_ref and with it the ramp current for several microseconds.
+set ipre_mid [expr {abs([dict get $corner_bias ipre_$code_mid])}]
+set iref_mid [expr {abs([dict get $corner_bias iref_$code_mid])}]
+set stored [dict get $delays $key_c]
+set scale [expr {$inom / $iref_mid}]
+set t_rise [expr {[dict get $stored rise_comp] * $scale}]
+set t_fall [expr {[dict get $stored fall_comp] * $scale}]
+set t_timer [expr {[dict get $stored timer] * $scale}]
+set c_hold [expr {$idis_mid / $hold_slope}]
+set vcomp [expr {$vthr_mid - $hold_slope * $t_rise}]
+set t_set [expr {60e-6 + $vcomp * $c_hold / $ipre_mid}]
+set t_pre [expr {90e-6 + ($vthr_mid - $vcomp) * $c_hold / $ipre_mid + $t_fall + $t_timer}]
+set t_dis [expr {$t_pre + $ipre_mid / $idis_mid * ($t_fall + $t_timer) + $t_rise}]
+proc us {t} { return [format %.4fu [expr {$t * 1e6}]] }
+set pre2 "0 0 60u 0 60.001u h [us $t_set] h [us [expr {$t_set + 1e-9}]] 0 90u 0 90.001u h [us $t_pre] h [us [expr {$t_pre + 1e-9}]] 0"
+set dis2 "0 0 [us $t_pre] 0 [us [expr {$t_pre + 1e-9}]] h [us $t_dis] h [us [expr {$t_dis + 1e-9}]] 0"
+lassign [slope_run slope $code_mid $temp_c $vdd_c $vlow $vhigh $pre2 $dis2] slope hold_slope residue step
+dict set params c_ramp [expr {$iramp_mid / $slope}]
+dict set params c_hold [expr {$idis_mid / $hold_slope}]
+dict set params ramp_residue $residue
+dict set params hold_step $step
+
+# Parameter file of this run
+set run [file join {*}[lrange [file split $dir] end-3 end]]
+set path [file join $dir model_$corner.params]
+bench::write_params $path "Fitted by the model bench (tclsh model/model_bench.tcl under signoff sim, bench model, corner $corner) in $run" $params
+foreach {name value} $params { show "fit_[string map {. _} $name]" $value }
+
+# Every code through the RTL around the model, at the corner
+set all {}
+for {set code 0} {$code < 128} {incr code} { lappend all $code }
+set rows [bench::model_sweep $path $all [list +temp=$temp_c +vdd=$vdd_c]]
+set handle [open [file join $dir model_sweep.csv] w]
+puts $handle "code,period_clk_s,period_formula_s,frequency_hz,compensation_share"
+set worst_formula 0.0
+foreach code $all {
+  lassign [dict get $rows $code] clk formula share
+  puts $handle "$code,$clk,$formula,[expr {1.0 / $clk}],$share"
+  set gap [expr {abs($clk - $formula) / $formula * 100}]
+  if {$gap > $worst_formula} { set worst_formula $gap }
+}
+close $handle
+show event_vs_formula_max_pct $worst_formula
+show comp_share_code0_pct [expr {100 * [lindex [dict get $rows 0] 2]}]
+show comp_share_code127_pct [expr {100 * [lindex [dict get $rows 127] 2]}]
+
+# Whole circuit on transistors at fixed codes, two periods after two settling
+# ones: the period still moves by 0.1 % from the second to the third
+set worst 0.0
+set worst_signed 0.0
+set points [open [file join $dir transistor_points.csv] w]
+puts $points "code,f_transistor_hz,f_model_hz"
+foreach code $codes_whole {
+  set period_model [lindex [dict get $rows $code] 0]
+  set tstop [expr {55e-6 + 5.7 * $period_model}]
+  set values [bench::spice [bench::deck whole.sp whole_$code.sp \
+    [list TEMP $temp_c CODE $code TSTOP [format %.1fu [expr {$tstop * 1e6}]]]]]
+  bench::need $values {edge_1 edge_2 edge_3 edge_4 edge_5} whole_$code.sp
+  set period [expr {([dict get $values edge_5] - [dict get $values edge_3]) / 2.0}]
+  if {$period <= 0} { bench::fail "whole_$code.sp: no clock period" }
+  set f_transistor [expr {1.0 / $period}]
+  set f_model [expr {1.0 / $period_model}]
+  set error [expr {($f_model - $f_transistor) / $f_transistor * 100}]
+  show f_model_code${code}_hz $f_model
+  show f_transistor_code${code}_hz $f_transistor
+  show error_code${code}_pct $error
+  puts $points "$code,$f_transistor,$f_model"
+  if {abs($error) > $worst} { set worst [expr {abs($error)}]; set worst_signed $error }
+}
+close $points
+show worst_signed_error_pct $worst_signed
+show max_error_pct $worst

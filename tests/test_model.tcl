@@ -1,0 +1,72 @@
+# fogtick_osc around fogtick_ctrl: known periods, the fitted parameter files, and bad parameter files
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build model test]
+file mkdir $build
+set failures 0
+
+proc check {name ok detail} {
+  global failures
+  if {$ok} {
+    puts "PASS $name: $detail"
+  } else {
+    puts "FAIL $name: $detail"
+    incr failures
+  }
+}
+
+set sources [concat [list $root/model/fogtick_osc.sv] [lsort [glob $root/rtl/fogtick_ctrl*.sv]] \
+  [list $root/tests/cases/model_smoke_tb.sv]]
+if {[catch {exec iverilog -g2012 -o $build/smoke.vvp {*}$sources} message]} {
+  puts "FAIL compile: $message"
+  exit 1
+}
+
+proc run {args} {
+  global build
+  set status [catch {exec vvp -n $build/smoke.vvp {*}$args} output]
+  set values [dict create]
+  foreach line [split $output \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+  }
+  return [list $status $output $values]
+}
+
+# Known answers: T = 2 * C * (V_thr/V_ref) * R with equal rise delays
+foreach {code expected} {0 27.0 1 27.216 64 40.824 127 54.432} {
+  lassign [run +params=$root/tests/cases/model_known.params +code=$code] status output values
+  set ok [expr {$status == 0 && [dict exists $values period_clk_us]}]
+  if {$ok} {
+    set clk [dict get $values period_clk_us]
+    set model [dict get $values period_model_us]
+    set ok [expr {abs($clk - $expected) < 1e-3 && abs($model - $expected) < 1e-3}]
+    check "known code $code" $ok "clk_out $clk us, period() $model us, expected $expected us"
+  } else {
+    check "known code $code" 0 "no period: [string range $output 0 200]"
+  }
+}
+
+# The event run must agree with the closed form on every parameter file
+foreach corner {tt ss_cold ff_hot} {
+  foreach code {0 47 127} {
+    lassign [run +params=$root/tests/cases/model_$corner.params +code=$code] status output values
+    if {$status == 0 && [dict exists $values error_pct]} {
+      set error [dict get $values error_pct]
+      check "$corner code $code" [expr {abs($error) < 0.01}] \
+        "clk_out [dict get $values period_clk_us] us against period() [dict get $values period_model_us] us"
+    } else {
+      check "$corner code $code" 0 "no period: [string range $output 0 200]"
+    }
+  }
+}
+
+# Bad parameter files must stop the run
+foreach {name file} {garbled model_garbled.params missing model_missing.params
+                     unknown model_unknown.params absent model_absent.params} {
+  lassign [run +params=$root/tests/cases/$file] status output values
+  set fatal [regexp {FATAL} $output]
+  check "$name file" [expr {$status != 0 && $fatal && ![dict exists $values period_clk_us]}] \
+    [lindex [split $output \n] 0]
+}
+
+puts "failures = $failures"
+exit [expr {$failures > 0}]

@@ -20,7 +20,7 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
 
 ## Results
 
-The table below is written by scripts/results_table.tcl from the spec/values.csv of one run, which it names. In every whole-circuit bench the comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only), and the bias, the trim resistor and the kit's logic cells from their SPICE netlists. signoff labels a figure schematic whenever any block of its run is a schematic, so every figure below carries that label although the four drawn leaves in it are extracted (the run's notes list the schematic blocks, and each bench's cells.spice holds the leaves as extracted by Magic).
+The table below is written by scripts/results_table.tcl from the spec/values.csv of one sign-off run, which it names. In every whole-circuit bench the comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only), and the bias, the trim resistor and the kit's logic cells from their SPICE netlists. The sign-off labels a figure schematic whenever any block of its run is a schematic, so these figures carry that label although the four drawn leaves in them are extracted. The model row compares the real-number model with such whole-circuit runs.
 
 <!-- results table: written by scripts/results_table.tcl -->
 Figures from the signoff run inside .ci/run on a fresh clone of commit 562026a with an empty HOME (2026-12-23, 51 min 4 s on 8 cores, verdict SIGNOFF OPEN).
@@ -46,18 +46,9 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit 562026a w
 | flow_hold_slack | at least 0 ns | no figure |  |  |  |
 <!-- end of results table -->
 
-The final trim codes were 47, 21 and 85 at tt, ss_cold and ff_hot. Each drawn leaf has a configuration of its own in signoff/, with zero DRC errors, an LVS match and one row of the project's own on its extracted netlist.
+The rows model_agreement, logic_bench, logic_reset and flow_* had no bench in that run.
 
-| Leaf | Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| fogtick_comparator | rising_delay, at the ramp slope with an inverter load (ns) | at most 600 ns | 399.4 | 453.2 | 280.8 |
-| fogtick_sampler | hold_step, when the discharge switch opens (mV) | ±0.5 mV | −0.210 | −0.082 | −0.307 |
-| fogtick_ramp | ramp_reset_residue, 1 us after a reset (mV) | ±1 mV | −0.349 | −0.210 | −0.453 |
-| fogtick_capacitors | capacitor_ratio, hold against ramp capacitance of each side (%) | ±0.5 % | 0.000 | 0.000 | 0.000 |
-
-The leaf figures are from the same CI run, all on the extracted netlists, and each leaf's configuration ended SIGNOFF PASS. The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. Both planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, and a unit map that gives one capacitor three units fails LVS.
-
-The supply row is measured with the control logic as kit cells on transistors beside the analog core, at tt, over the four periods from the first rising clock edge. The cells follow the RTL's sequence only when ngspice's truncation-error control is tightened to their nodes, which makes the supply bench the longest job of CI: in the run above it took about 38 of the 51 minutes (doc/design_notes.md); `make supply-tight` runs it at still tighter tolerances for comparison, and `make review` includes supply_steps, which compares a 20 ns and a 200 ns largest step: at the logic view's tolerances the first clock edge came 8.3 us early at 20 ns, a listed miss, while the supply bench's 200 ns run started as the tighter runs did. The analog core alone, with the logic through d_cosim, is measured by benches/review/supply_core.sp. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The supply row is measured with the control logic as kit cells on transistors beside the analog core, at tt with a stored code, averaged over the clock period that follows the first rising clock edge. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md, the datasheet is doc/datasheet.md, and the design review and the failures met while building the design are in doc/design_review.rst and doc/design_notes.md.
 
 ![Side 1 over two periods at tt](doc/plots/waves_tt.png)
 
@@ -78,11 +69,21 @@ Two commands do all the work. Both build the control logic first (Verilator mode
 | `make sim` | calibration at the typical corner, printing the final code, frequency error and calibration time |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`make review` runs the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot. They gate nothing; supply_steps took about 30 minutes at tt, and it has not been run at the other two corners. `make crossings` (best with -j4) runs each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml, which CI never runs. `make layout` draws the four leaves into build/layout with Magic, and `make test` does it too. `make plots` redraws the waveform figure and needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and `make layout-plot` redraws the layout figures with the klayout module of $PYTHON_EXE.
+The other targets gate nothing and record what they find:
 
-The README's results table is rewritten from a finished run by `tclsh scripts/results_table.tcl signoff/fogtick.limits.toml spec/values.csv "RUN" README.md`, where RUN names the run.
+| Command | What it does |
+|---|---|
+| `make review` | the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, supply_core, supply_steps) at tt, ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml (best with -j4) |
+| `make model-sweep` | every code over 1.4 to 1.95 V and 0 to 70 C at the three corners with the real-number model, and the datasheet's model curves |
+| `make datasheet-plots` | the datasheet's start-up and supply-current curves from simulations |
+| `make supply-tight` | the supply bench at tighter step control, for comparison (about 90 minutes) |
+| `make layout` | the four drawn leaves into build/layout with Magic (`make test` does it too) |
+| `make plots`, `make layout-plot` | the waveform figure (gnuplot with pngcairo, Debian's gnuplot-nox) and the layout figures (the klayout module of $PYTHON_EXE) |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (with d_cosim), Verilator, Icarus Verilog, Yosys, Magic and tclsh. The SKY130 kit is expected under `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
+The README's and the datasheet's results tables are rewritten from a finished run by `tclsh scripts/results_table.tcl signoff/fogtick.limits.toml spec/values.csv "RUN" FILE`, where RUN names the run.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 (with d_cosim), Verilator, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME, Magic and tclsh. The SKY130 kit is expected under `$PDK_ROOT/sky130A`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
 ## Layout of the repository
 
@@ -90,11 +91,13 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 |---|---|
 | analog/ | one SPICE subcircuit per block, and fogtick_core, the level that wires them |
 | layout/ | Magic Tcl scripts of the four drawn leaves and their make rule |
-| rtl/ | fogtick_ctrl and its d_cosim wrapper, SystemVerilog |
+| rtl/ | fogtick_ctrl and its d_cosim wrapper, SystemVerilog, with its testbenches in rtl/tb |
+| model/ | the real-number model of the oscillator, its benches and fitting scripts |
+| flow/ | the stock OpenROAD flow on fogtick_ctrl: configuration, constraints and the script that runs it |
 | benches/ | ngspice decks named after the figures they print, shared pins and logic views |
 | benches/review/ | design-review benches |
 | benches/leaf/ | benches of the drawn leaves' own rows |
-| scripts/ | Tcl: bench figures from raw edge times, gate-level SPICE writer and delayed netlist, README results table; Python: layout pictures |
+| scripts/ | Tcl: bench figures, gate-level SPICE writer and delayed netlist, logic bench and reset test, results table; gnuplot and Python plot scripts |
 | tests/ | our own tests and their inputs, and the planted faults (tests/faults) |
 | signoff/ | sign-off configurations (the whole IP and each drawn leaf), the locked limits, open items, the crossing corners |
-| doc/ | design review table, design notes, crossings, figures |
+| doc/ | datasheet, design review table, design notes, crossings, figures |

@@ -82,3 +82,6 @@ For a lone generator unit, Magic's extraction adds about 76 fF between the m4 to
 ## The sampler's timer wiring lengthened the timer
 The first sampler layout put the timer PMOS and NMOS in separate rows about 15 um apart. That gave x, y1 and y2 9 to 13 fF of wiring each and made the leaf bench's timer 63 % longer than the schematic's (0.873 us against 0.535 us at tt). The timer PMOS are now stacked over their NMOS column by column, with upright and upside-down devices alternating stage by stage, which brings the timer to 0.717 us (+34 %). About 2 fF of x is the poly head of the two L = 2 gates and 0.7 fF is the MIM's own fringe, so routing cannot gain much more. Every unrelated m3 must stay 1.34 um from the top plate of the 2 um timer capacitor, so both plates are brought out on m4.
 
+
+## Where the 20 ns and 200 ns supply runs part
+supply_steps at the logic view's settings (trtol 2, chgtol 1e-16) put the first clock edge 8.3 us earlier at a 20 ns largest step than at 200 ns. A copy of the deck that also saved every flip-flop output of the phase control, both timer nodes and both hold nodes (run at tt on the netlist of commit 2c84ac4, 70 us each, not kept) gave the same first edges as before, 34.73 and 43.04 us after release. Every saved event agreed within 15 ns up to 26.98 us after release: the clear with both timers, the compensation of side 2, and side 1's precharge, timer and discharge. At 26.996 us, in the 20 ns run only, cross1, toggle1, clear_end1 and start2_timer fell and base1 rose, all inside one accepted step of 2.9 ns that followed a step of 14.7 ns. No clock or reset input of those flip-flops moved (c1, c2, done1, done2, late1 and late2 were all still), and c1 rose 14 ns later, when side 1's discharge ended. With clear_end1 low the holds were cleared and the start sequence ran again from a different state, so the first clock edge came early. The 200 ns run took c1's edge as the RTL does and matches the runs at trtol 1 and chgtol 1e-17. The fault is the step control again, not the logic: a long step ends just before a comparator edge, and the next one lands the cells' latches in the other state. The supply bench keeps its 200 ns step, and supply_steps now writes its control and timer nets to a file in each run folder so that the two runs can be compared event by event.
