@@ -33,6 +33,7 @@ own-tests: ctrl-gate-test
 	tclsh tests/test_reset_test.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_model_bench.tcl
+	tclsh tests/test_flow_report.tcl
 
 # The configurations run side by side, because the supply bench of the whole
 # circuit is the longest job and the leaves need not wait for it. Each log is
@@ -89,11 +90,21 @@ plots: all
 	test -n "$$start" && test -n "$$end" && \
 	gnuplot -e "data='build/plots/spec/waves/tt/waves.txt'; t0=$$start; t1=$$end; out='doc/plots/waves_tt.png'" scripts/plot_waves.gp
 
-# datasheet curves from simulations: bias start-up at the three corners and
-# the supply current at tt (the supply bench, about 25 minutes); needs gnuplot
+# datasheet curves from simulations: frequency against temperature at the
+# three corners and against supply at tt, bias start-up at the three corners,
+# and the supply current at tt (the supply bench, about 25 minutes); needs gnuplot
 DATASHEET := build/datasheet
 datasheet-plots: all layout
 	mkdir -p $(DATASHEET)
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) drift --corner $$corner --samples 0 --out $(DATASHEET)/drift_$$corner || exit 1; \
+	  tclsh scripts/figures.tcl curve drift $(DATASHEET)/drift_$$corner/spec/drift/$$corner/run.log \
+	    > $(DATASHEET)/drift_$$corner.dat || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) line --corner tt --out $(DATASHEET)/line_tt
+	tclsh scripts/figures.tcl curve line $(DATASHEET)/line_tt/spec/line/tt/run.log > $(DATASHEET)/line_tt.dat
+	gnuplot -e "dir='$(DATASHEET)'; out_temp='doc/plots/freq_temp.png'; out_supply='doc/plots/freq_supply.png'" \
+	  scripts/plot_drift.gp
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --out $(DATASHEET)/startup_$$corner || exit 1; \
 	done

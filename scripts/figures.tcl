@@ -105,7 +105,34 @@ proc figures::report {bench values} {
     }
 }
 
+# frequency change against temperature (drift, from 27 C) or supply (line,
+# from 1.8 V), one point a run
+proc figures::curve {bench values} {
+    switch -- $bench {
+        drift { set points {0 t0 27 t27 70 t70}; set reference t27 }
+        line  { set points {1.4 v140 1.6 v160 1.8 v180 1.95 v195}; set reference v180 }
+        default { error "no curve for bench: $bench" }
+    }
+    set base [bench_frequency $values $reference]
+    set lines {}
+    foreach {x tag} $points {
+        set change [expr {([bench_frequency $values $tag] / $base - 1.0) * 100.0}]
+        lappend lines "$x [format %.4f $change]"
+    }
+    return [join $lines "\n"]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    # curve BENCH LOG prints a datasheet curve instead of the bench's figures
+    if {[lindex $argv 0] eq "curve"} {
+        if {[llength $argv] != 3 || [catch {
+            puts [figures::curve [lindex $argv 1] [figures::read_log [lindex $argv 2]]]
+        } message]} {
+            puts stderr "figures: [expr {[info exists message] ? $message : "usage: figures.tcl curve BENCH LOG"}]"
+            exit 1
+        }
+        exit 0
+    }
     # the log defaults to the run folder that signoff gives a post script
     if {[llength $argv] == 1 && [info exists ::env(SIGNOFF_DIR)]} {
         lappend argv [file join $::env(SIGNOFF_DIR) run.log]

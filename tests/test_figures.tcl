@@ -51,6 +51,18 @@ test report-calibrate {typical calibration log} -body {
     figures::report calibrate [figures::read_log [file join $cases calibrate_typical.log]]
 } -output "freq_err_pct = 0.0000\ncal_time_ms = 4.5000\n"
 
+test curve-drift {change from 27 C, one point a run, in temperature order} -body {
+    figures::curve drift [figures::read_log [file join $cases drift_unequal.log]]
+} -result "0 1.6667\n27 0.0000\n70 -0.8130"
+
+test curve-garbled {a garbled run stops the curve} -body {
+    figures::curve drift [figures::read_log [file join $cases drift_garbled.log]]
+} -returnCodes error -match glob -result "*"
+
+test curve-unknown {no curve for a bench without one} -body {
+    figures::curve calibrate [figures::read_log [file join $cases drift_unequal.log]]
+} -returnCodes error -result "no curve for bench: calibrate"
+
 test report-drift {the 0 C run is furthest from 27 C} -body {
     figures::report drift [figures::read_log [file join $cases drift_unequal.log]]
 } -output "drift_pct = 1.6667\nf27_err_pct = 0.0576\n"
