@@ -32,6 +32,9 @@ et3 t3 0 vdd 0 1
 vt4 t4 0 0
 vt5 t5 0 0
 et6 t6 0 vdd 0 1
+* At 1.4 V the operating point can settle with the bias off, because the
+* start-up branch acts only in a transient, so rt is given a nodeset.
+.nodeset v(rt)=0.45
 vsense iramp ramp 0
 vramp ramp 0 dc 0.2 ac 1
 hsense isense 0 vsense 1

@@ -85,3 +85,33 @@ The first sampler layout put the timer PMOS and NMOS in separate rows about 15 u
 
 ## Where the 20 ns and 200 ns supply runs part
 supply_steps at the logic view's settings (trtol 2, chgtol 1e-16) put the first clock edge 8.3 us earlier at a 20 ns largest step than at 200 ns. A copy of the deck that also saved every flip-flop output of the phase control, both timer nodes and both hold nodes (run at tt on the netlist of commit 2c84ac4, 70 us each, not kept) gave the same first edges as before, 34.73 and 43.04 us after release. Every saved event agreed within 15 ns up to 26.98 us after release: the clear with both timers, the compensation of side 2, and side 1's precharge, timer and discharge. At 26.996 us, in the 20 ns run only, cross1, toggle1, clear_end1 and start2_timer fell and base1 rose, all inside one accepted step of 2.9 ns that followed a step of 14.7 ns. No clock or reset input of those flip-flops moved (c1, c2, done1, done2, late1 and late2 were all still), and c1 rose 14 ns later, when side 1's discharge ended. With clear_end1 low the holds were cleared and the start sequence ran again from a different state, so the first clock edge came early. The 200 ns run took c1's edge as the RTL does and matches the runs at trtol 1 and chgtol 1e-17. The fault is the step control again, not the logic: a long step ends just before a comparator edge, and the next one lands the cells' latches in the other state. The supply bench keeps its 200 ns step, and supply_steps now writes its control and timer nets to a file in each run folder so that the two runs can be compared event by event.
+
+## A race sampled by several flip-flops
+late1, held2 and the start flip-flops of side 1 all read held1 on the same c2 edge, the end of side 2's ramp. Near the overrun boundary c1 rises at the end of side 1's compensation within a gate delay of that edge, so the flip-flops could resolve differently and split the state. late1 is now the only flip-flop that reads held1 there. A side stays held after its own ramp and is released when the other side's comparator falls at the start of that side's ramp, a later event, so every other reader sees a settled held1. held1 and held2 became the parity of two flip-flops (hold1_set on c1 rising, hold1_free on c2 falling), so each event moves only one of them. The gate-level run now puts c1 and c2 within 0.9 ns of each other in both orders, and every such case keeps a consistent state at three delay seeds. A first version released the held side at the other side's ramp start without waiting for its own discharge to end, which sent side 2 straight back into discharge after the start sequence and restarted the clock endlessly. The release now also waits for discharging to be low.
+
+## A skip ended on the edge that raised held
+The gate-level run at seed 3 showed a pre1 pulse that the RTL does not have. The skip of side 1's first precharge ended at run, on the same c1 edge that raised held1, and held1 arrived one cell later, so pre1 was enabled for that cell delay. A skip now lasts until that side's first ramp starts (ramped1, clocked by c1 falling).
+
+## The missing-reference count stopped at the first reference edge
+A reference that stopped during the search left a partial code with neither cal_done nor cal_err, because the count of oscillator periods without a reference edge ran only until the first edge. The reference domain now flips a beat flip-flop at every oscillator edge it sees, and the oscillator domain restarts the count whenever the synchronised beat changes. At 64 periods cal_err rises, and the search restarts from the MSB when the reference returns. The logic bench's case with the reference stopped after the third bit raises cal_err 1.95 ms later and then ends at the right code.
+
+## The logic bench first missed a neighbour slip
+With targets placed exactly on a code, a search whose final comparison measured the code below instead of the upper neighbour still ended right, because the neighbour step never mattered. Targets between codes (20.2, 21.8, 90.2 and 91.8) catch it, and that slip is now the planted logic fault.
+
+## The model's timer fell with ext in the same time step
+A zero-delay fall of done landed in the same Icarus time step as the phase flip-flops that had dropped ext, and the clock period came out at 30.4 or 71.3 us depending on the order of the source files. done now falls 2 ns after ext, as the sampler's inverters make it do.
+
+## The model bench's block runs were disturbed by their own stimulus
+Four faults of the first fits, each found against the whole-circuit points. Switching a precharge source moves V_ref by up to 1 % for about 10 us, so a ramp started inside that window read a slope 2 % low; the slope run now starts its ramp at 90 us with nothing switching in the 25 us before. With 5 ns control edges chg1 and chg2 overlapped and shared charge between the ramps, which doubled the step at the start of a ramp; the slope run now uses the 1 ns edges of the logic view's bridges. The comparator's edge kicks V_thr through its input pair, so a hold behind an ideal V_thr source ended about 1.7 mV high and the model's period 0.4 to 0.6 % long; compensation mode is now measured on the real sampler, capacitor leaf and bias. ngspice's `reset` restores the netlist temperature, so the second pass of the comparator deck ran at the header's temperature until `option temp` was set again after it. At ss_cold V_thr was still rising at 45 to 50 us, so the comparator stimulus now starts at 70 us.
+
+## Frequency steps in plain LSB read high
+Frequency goes as 1/R, so a step counted in LSB of the end-point line of frequency reads 2.39 LSB at code 0 for a perfect trim. trim_model takes its LSB from the straight line that the period follows from code 0 to code 127.
+
+## The flow timed rst_n into the clock gate
+rst_n clocks the trim_load strap flip-flop, and the clock gate's latch is enabled through a gate of rst_n and ref_clk, so OpenSTA also clocked the latch by rst_n and timed rst_n into its input as a time-borrowing path with no slack. A set_sense -stop_propagation of rst_n at that gate pin removes the path. Because rst_n is a clock, the tree builder also buffered the whole reset network, which we left as it is since a buffer cannot glitch. The flow resizes the kept cells and adds port, hold and clock-tree buffers, so the routed netlist differs cell for cell from the one that the gate-level test and the supply bench read, though its logic is the same.
+
+## Long runs now stop at their figure
+calibrate used to run to 6.4 ms and the fixed-code benches to 520 us whatever the period. Each now pauses on the event that its figure needs (cal_done, or the first two rising clock edges past 100 us) with ngspice's `stop when`, and resumes to a point a little past its last measured edge: 0.35 ms past cal_done in calibrate, half a period past the ninth edge in drift, line and halfbias, and one period and 6 us past the first edge in the supply bench. At tt calibrate ended at 4.94 ms with the same code, error and time as the 6.4 ms run, and drift took 119 s against about 180 s. The pauses move ngspice's time points a little, which moved the tt figures by a few thousandths of a percent in drift and halfbias and the line figure from 0.471 to 0.418 %/V, so the run-to-run spread of these figures is of that size. The supply bench's time is mostly its start: a run to two periods past the first edge took about 35 minutes of a machine shared with other runs, against about 38 minutes for the old run to 180 us in CI, so the bench now averages over one period, which agreed with the next one within 0.07 %.
+
+## The jitter estimate found the bias off at ss_cold
+The first run of benches/review/jitter.sp at ss_cold printed a ramp current of 0.27 nA and a period jitter of 3.6 us. Its .noise runs start from an operating point, and at 1.4 V the bias loop has a stable off state there, because the start-up branch acts only in a transient. A nodeset of 0.45 V on rt puts the operating point on the running state, and the three corners then give 11.6 to 14.1 ns of period jitter (estimate). A .noise or .op deck of the bias needs that nodeset at every corner.
