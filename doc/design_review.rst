@@ -144,3 +144,54 @@ Unless a row says otherwise, its results are from whole-circuit or block benches
      - scripts/results_table.tcl writes the README's table from a run's spec/values.csv and the locked limits, and names the run.
      - tests/test_results_table.tcl; the README table of the last CI run.
 
+
+Third review
+------------
+
+The drawn core was read again with its configurations, netlists and pending list, and the plan's new section on the model, the logic bench and the flow was read by a reviewer with no part in it.
+The cases R18 to R24 came from that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it showed
+   * - R18
+     - high
+     - The bench run times of a CI run added up to about 160 minutes, and the model bench and the flow would add 25 to 40 more. On a machine with 2 cores that is beyond CI's 120 minutes, and on 8 cores the supply bench started 12.5 minutes into the run.
+     - The supply bench is listed first. calibrate pauses at cal_done and ends 0.35 ms later, the fixed-code benches end half a period past their ninth edge, and the supply bench averages over one period from its first edge. The model bench's whole-circuit points are short fixed-code runs.
+     - CI_R18
+   * - R19
+     - high
+     - The model's period left out the capacitance on the ramp node beyond the capacitor leaf and the change of V_thr/V_ref with I_ref over the trim range, each worth about half of the 1 % agreement.
+     - C_ramp comes from a ramp-slope run of the ramp node with every leaf attached, and V_thr/V_ref and k_ramp are fitted against I_ref from bias runs at several codes.
+     - model row. MODEL_R19
+   * - R20
+     - medium
+     - The model had comparator edges at the crossing itself and no timer length, so its compensation was 0.7 to 1.8 us short and it took the restart path at the wrong code.
+     - The model takes rising and falling delays per mode and bias and the timer length from block runs, each scaled with I_ref, and computes the compensation from them.
+     - model bench, compensation share at the ends of the code range: 43.9 and 48.2 % at tt, 32.3 and 34.9 % at ss_cold, 55.4 and 63.0 % at ff_hot (model). Logic bench cases with the timer set 2 % inside and 2 % past the overrun boundary at each corner: no restart when it fits, 14 restarts in 1 ms when it does not, and the clock recovers.
+   * - R21
+     - medium
+     - Several flip-flops clocked by c2 read held1, phase1 or the level of c1, so a c1 edge within a flip-flop's window of the c2 edge could split the state.
+     - late1 alone reads held1 at the end of side 2's ramp, and late2 alone reads held2 at the end of side 1's. held is the parity of two flip-flops, so each event moves one of them, and a side's release at the end of its own ramp reads nothing of the other side. The constraints declare the event clocks asynchronous with the separation of their events as the reason and put generated clocks on the clock gate's output and on clk_out.
+     - Gate-level run with c1 and c2 within 0.9 ns of each other in both orders, 14 cases at three delay seeds: the state stays consistent and the clock goes on in every case. start1_hold and skip1_hold still sample the level of c1, at the first hold after a clear, when side 1's hold node is cleared and its comparator static. Seed 2 flags a same-clock data change 0.962 ns after a done2 edge (listed miss ctrl_gate:seed2). The compensation bench gives 42.8 % and 52.2 % of the half period at tt and 55.5 % and 63.6 % at ff_hot, lp low and high, as before the repair. The flow's hold check on the same-clock path from clear_end1 to skip2_timer, both on done1, left 0.455 ns of slack at the fast corner and 2.210 ns at the slow one (routed, extracted, 5 % derate, flow bench run of 04:04 on the repaired netlist).
+   * - R22
+     - medium
+     - A reference that stopped after the search had begun left a partial code with neither cal_done nor cal_err.
+     - The missing-reference count runs for as long as the search does and restarts on every reference edge. At 64 periods cal_err rises, and the search restarts from the MSB when the reference returns.
+     - Logic bench case with the reference stopped after the third bit and restored: cal_err rises 1.95 ms after the stop, then cal_done comes with the right code and cal_err low.
+   * - R23
+     - medium
+     - At the logic view's step settings the first clock edge of the supply bench came 8.31 us earlier at a 20 ns largest step than at 200 ns, and where the two runs parted was not known.
+     - supply_steps was rerun with the phase flip-flops, the timer nodes and the hold nodes saved, and the supply bench prints its clock frequency.
+     - The runs agree on every saved event within 15 ns up to 26.98 us after release. At 26.996 us, in the 20 ns run only, four flip-flops reset by clear_n fell and one rose inside one 2.9 ns step, with none of their clock or reset inputs moving, 14 ns before c1 rose (doc/design_notes.md). The 200 ns run follows the RTL, as the tighter runs do; the 20 ns case stays listed (supply_steps:tt). SUPPLY_R23
+   * - R24
+     - low
+     - The resistor of res_high_po and res_generic_po cannot cancel its own first-order drift in this kit, and the README said nothing of that.
+     - The datasheet states it, with each material's coefficients at the three corners from benches/review/resistor_tc.sp, and says how V_thr/V_ref takes the cancellation.
+     - resistor_tc at tt, ss_cold and ff_hot (schematic): res_high_po +507 ppm/K and +1.22 ppm/K², res_generic_po +892 ppm/K and +0.84 ppm/K², the same at all three corners. Drift row at three corners and in the mismatch run.

@@ -87,7 +87,9 @@ The first sampler layout put the timer PMOS and NMOS in separate rows about 15 u
 supply_steps at the logic view's settings (trtol 2, chgtol 1e-16) put the first clock edge 8.3 us earlier at a 20 ns largest step than at 200 ns. A copy of the deck that also saved every flip-flop output of the phase control, both timer nodes and both hold nodes (run at tt on the netlist of commit 2c84ac4, 70 us each, not kept) gave the same first edges as before, 34.73 and 43.04 us after release. Every saved event agreed within 15 ns up to 26.98 us after release: the clear with both timers, the compensation of side 2, and side 1's precharge, timer and discharge. At 26.996 us, in the 20 ns run only, cross1, toggle1, clear_end1 and start2_timer fell and base1 rose, all inside one accepted step of 2.9 ns that followed a step of 14.7 ns. No clock or reset input of those flip-flops moved (c1, c2, done1, done2, late1 and late2 were all still), and c1 rose 14 ns later, when side 1's discharge ended. With clear_end1 low the holds were cleared and the start sequence ran again from a different state, so the first clock edge came early. The 200 ns run took c1's edge as the RTL does and matches the runs at trtol 1 and chgtol 1e-17. The fault is the step control again, not the logic: a long step ends just before a comparator edge, and the next one lands the cells' latches in the other state. The supply bench keeps its 200 ns step, and supply_steps now writes its control and timer nets to a file in each run folder so that the two runs can be compared event by event.
 
 ## A race sampled by several flip-flops
-late1, held2 and the start flip-flops of side 1 all read held1 on the same c2 edge, the end of side 2's ramp. Near the overrun boundary c1 rises at the end of side 1's compensation within a gate delay of that edge, so the flip-flops could resolve differently and split the state. late1 is now the only flip-flop that reads held1 there. A side stays held after its own ramp and is released when the other side's comparator falls at the start of that side's ramp, a later event, so every other reader sees a settled held1. held1 and held2 became the parity of two flip-flops (hold1_set on c1 rising, hold1_free on c2 falling), so each event moves only one of them. The gate-level run now puts c1 and c2 within 0.9 ns of each other in both orders, and every such case keeps a consistent state at three delay seeds. A first version released the held side at the other side's ramp start without waiting for its own discharge to end, which sent side 2 straight back into discharge after the start sequence and restarted the clock endlessly. The release now also waits for discharging to be low.
+late1, held2 and the start flip-flops of side 1 all read held1 on the same c2 edge, the end of side 2's ramp. Near the overrun boundary c1 rises at the end of side 1's compensation within a gate delay of that edge, so the flip-flops could resolve differently and split the state. late1 is now the only flip-flop that reads held1 there, and late2 the only one that reads held2 at the end of side 1's ramp. held1 and held2 became the parity of two flip-flops each (hold1_set and hold1_free, both on c1 rising), so each event moves only one of them, and the release of a held side at the end of its own ramp no longer reads the other side's held. If the other side is late at that edge, the late flip-flop's clear ends the new precharge at once. The gate-level run now puts c1 and c2 within 0.9 ns of each other in both orders, and every such case keeps a consistent state at three delay seeds.
+
+Two earlier versions failed. The first released the held side at the other side's ramp start without waiting for its own discharge to end, which sent side 2 straight back into discharge after the start sequence and restarted the clock endlessly. The second waited for that, but the release at the other side's ramp start delayed every precharge by one comparator fall delay, and the comparator, having rested high for it, then fell more slowly. The compensation bench gave 49.8 % and 66.6 % of the half period at tt and 68.2 % and 86.9 % at ff_hot (lp low and high), against 42.8 %, 52.2 %, 55.5 % and 63.6 % before and a window of 75 %. With the release at the end of the side's own ramp the bench gives 42.8 %, 52.2 %, 55.5 % and 63.6 % again.
 
 ## A skip ended on the edge that raised held
 The gate-level run at seed 3 showed a pre1 pulse that the RTL does not have. The skip of side 1's first precharge ended at run, on the same c1 edge that raised held1, and held1 arrived one cell later, so pre1 was enabled for that cell delay. A skip now lasts until that side's first ramp starts (ramped1, clocked by c1 falling).
