@@ -166,6 +166,65 @@ proc bench::segments {r} {
   return $out
 }
 
+# Start of side 2's ramp in the slope run, so that it ends where the clock
+# comparator would end it, one rise delay past V_comp, at t_end
+proc bench::ramp_start {vcomp residue slope t_rise t_end earliest} {
+  if {$slope <= 0} { fail "ramp start needs a positive slope" }
+  if {$vcomp <= $residue} { fail "V_comp is below the ramp's start" }
+  set start [expr {$t_end - ($vcomp - $residue) / $slope - $t_rise}]
+  if {$start < $earliest} { fail "side 2's ramp would start before [format %g $earliest] s" }
+  return $start
+}
+
+# Ramp terms at each condition against the corner's own: C_ramp as a ratio,
+# residue and hold step as offsets
+proc bench::relative_terms {fits corner} {
+  foreach name {c_ramp ramp_residue hold_step} {
+    if {![dict exists $corner $name]} { fail "no $name at the corner" }
+  }
+  set c_corner [dict get $corner c_ramp]
+  if {$c_corner <= 0} { fail "C_ramp at the corner is not positive" }
+  set out {}
+  dict for {suffix fit} $fits {
+    foreach name {c_ramp ramp_residue hold_step} {
+      if {![dict exists $fit $name]} { fail "no $name at $suffix" }
+      if {![string is double -strict [dict get $fit $name]]} { fail "$name at $suffix is not a number" }
+    }
+    if {[dict get $fit c_ramp] <= 0} { fail "C_ramp at $suffix is not positive" }
+    lappend out c_ramp_scale.$suffix [expr {[dict get $fit c_ramp] / $c_corner}]
+    lappend out ramp_residue_shift.$suffix [expr {[dict get $fit ramp_residue] - [dict get $corner ramp_residue]}]
+    lappend out hold_step_shift.$suffix [expr {[dict get $fit hold_step] - [dict get $corner hold_step]}]
+  }
+  return $out
+}
+
+# PWL points that toggle every step inside each window {from to}, in
+# seconds. A source on them forces timesteps no longer than the step there.
+proc bench::marks {windows step} {
+  if {$step <= 0} { fail "marks need a positive step" }
+  foreach window $windows {
+    lassign $window from to
+    if {[llength $window] != 2 || ![string is double -strict $from] || ![string is double -strict $to]
+        || $to <= $from || $from <= 0} {
+      fail "mark window is not {from to}: $window"
+    }
+  }
+  set points [list 0 0]
+  set last 0.0
+  set level 0
+  foreach window [lsort -real -index 0 $windows] {
+    lassign $window from to
+    if {$from <= $last} { fail "mark windows overlap at [format %g $from] s" }
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+      set level [expr {1 - $level}]
+      lappend points [format %.4fu [expr {($from + $k * $step) * 1e6}]] $level
+    }
+    set last [expr {$from + $count * $step}]
+  }
+  return $points
+}
+
 # Parameter file for fogtick_osc
 proc bench::write_params {path comment params} {
   set handle [open $path w]

@@ -45,7 +45,7 @@ module fogtick_osc (
   localparam real TIMER_RESET = 2.0;
 
   // Parameter table, by index
-  localparam int NPARAM = 31;
+  localparam int NPARAM = 34;
   localparam int P_CORNER_TEMP = 0, P_CORNER_VDD = 1, P_C_RAMP = 2, P_C_HOLD = 3;
   localparam int P_RAMP_RESIDUE = 4, P_HOLD_STEP = 5, P_R_FIXED = 6, P_R_SEG0 = 7;
   localparam int P_VREF_REF = 14, P_VREF_SLOPE = 15, P_THR_RATIO = 16, P_THR_RATIO_SLOPE = 17;
@@ -53,6 +53,7 @@ module fogtick_osc (
   localparam int P_RISE_CLOCK = 22, P_RISE_COMP = 23, P_FALL_CLOCK = 24, P_FALL_COMP = 25;
   localparam int P_RISE_CLOCK_LP = 26, P_RISE_COMP_LP = 27, P_FALL_CLOCK_LP = 28;
   localparam int P_FALL_COMP_LP = 29, P_TIMER = 30;
+  localparam int P_C_RAMP_SCALE = 31, P_RESIDUE_SHIFT = 32, P_HOLD_STEP_SHIFT = 33;
   localparam int FIRST_TEMP = 6, FIRST_BOTH = 14;
 
   string param_name[NPARAM] = '{
@@ -60,7 +61,8 @@ module fogtick_osc (
     "r_fixed", "r_seg0", "r_seg1", "r_seg2", "r_seg3", "r_seg4", "r_seg5", "r_seg6",
     "vref_ref", "vref_slope", "thr_ratio", "thr_ratio_slope", "kramp", "kramp_slope",
     "kdis", "kpre", "rise_clock", "rise_comp", "fall_clock", "fall_comp",
-    "rise_clock_lp", "rise_comp_lp", "fall_clock_lp", "fall_comp_lp", "timer"};
+    "rise_clock_lp", "rise_comp_lp", "fall_clock_lp", "fall_comp_lp", "timer",
+    "c_ramp_scale", "ramp_residue_shift", "hold_step_shift"};
   string temp_suffix[3] = '{"t0", "t27", "t70"};
   string vdd_suffix[3]  = '{"v1p4", "v1p8", "v1p95"};
   real   temp_point[3]  = '{0.0, 27.0, 70.0};
@@ -85,8 +87,10 @@ module fogtick_osc (
   int  wake_gen;
 
   // Parameter file
-  // A name is bare for a constant, NAME.tT for the resistor at T (C), and
-  // both NAME.tT and NAME.vV for the rest.
+  // A name is bare for a value at the file's corner, NAME.tT for the resistor
+  // at T (C), and both NAME.tT and NAME.vV for the rest. The ramp and hold
+  // terms at the corner are bare, so that a testbench can scale c_ramp, and
+  // the *_scale and *_shift entries carry them to other conditions.
   task automatic load(input string path);
     int    fd, count, dot, index, point;
     string line, name, base, suffix;
@@ -233,10 +237,10 @@ module fogtick_osc (
     i_ramp  = i_ref * (at_conditions(P_KRAMP) + at_conditions(P_KRAMP_SLOPE) * lnratio);
     i_dis   = i_ref * at_conditions(P_KDIS);
     i_pre   = i_ref * at_conditions(P_KPRE);
-    c_ramp  = value_plain[P_C_RAMP];
+    c_ramp  = value_plain[P_C_RAMP] * at_conditions(P_C_RAMP_SCALE);
     c_hold  = value_plain[P_C_HOLD];
-    ramp_residue = value_plain[P_RAMP_RESIDUE];
-    hold_step    = value_plain[P_HOLD_STEP];
+    ramp_residue = value_plain[P_RAMP_RESIDUE] + at_conditions(P_RESIDUE_SHIFT);
+    hold_step    = value_plain[P_HOLD_STEP] + at_conditions(P_HOLD_STEP_SHIFT);
     t_rise_clock = delay_at(lp ? P_RISE_CLOCK_LP : P_RISE_CLOCK, i_ref);
     t_rise_comp  = delay_at(lp ? P_RISE_COMP_LP : P_RISE_COMP, i_ref);
     t_fall_clock = delay_at(lp ? P_FALL_CLOCK_LP : P_FALL_CLOCK, i_ref);

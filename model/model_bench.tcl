@@ -100,21 +100,31 @@ set idis_mid [expr {abs([dict get $corner_bias idis_$code_mid])}]
 set vlow 0.05
 set vhigh [expr {0.9 * $vthr_mid}]
 
-proc slope_run {name code temp vdd vlow vhigh pre2 dis2} {
+proc us {t} { return [format %.4fu [expr {$t * 1e6}]] }
+
+proc slope_run {name code temp vdd vlow vhigh pre2 dis2 chg2_on pre1_off windows} {
   set values [bench::spice [bench::deck slope.sp $name.sp [list TEMP $temp VDD $vdd CODE $code \
-    VLOW $vlow VHIGH [format %.4f $vhigh] TSTOP 142u PRE2_PWL $pre2 DIS2_PWL $dis2]]]
-  bench::need $values {start_s low_s high_s hold_a hold_b off_s hold_after} $name.sp
+    VLOW $vlow VHIGH [format %.4f $vhigh] TSTOP 142u PRE2_PWL $pre2 DIS2_PWL $dis2 CHG2_ON $chg2_on \
+    PRE1_OFF $pre1_off MARKS [bench::marks $windows 10e-9]]]]
+  bench::need $values {start_s low_s high_s hold_a hold_b off_s hold_after cross_s clock_s} $name.sp
   set slope [expr {($vhigh - $vlow) / ([dict get $values high_s] - [dict get $values low_s])}]
   set hold_slope [expr {([dict get $values hold_a] - [dict get $values hold_b]) / 9e-6}]
   if {$slope <= 0 || $hold_slope <= 0} { bench::fail "$name.sp: ramp or hold slope is not positive" }
   set residue [expr {$vlow - $slope * ([dict get $values low_s] - [dict get $values start_s])}]
   set step [expr {[dict get $values hold_after] - ([dict get $values hold_b] \
     - $hold_slope * ([dict get $values off_s] - 139e-6))}]
-  return [list $slope $hold_slope $residue $step]
+  set clock [expr {[dict get $values clock_s] - [dict get $values cross_s]}]
+  return [list $slope $hold_slope $residue $step $clock [dict get $values hold1]]
 }
 
-# A first ramp with side 2 idle sets the slope of the comparator runs
-lassign [slope_run slope_idle $code_mid $temp_c $vdd_c $vlow $vhigh "0 0" "0 0"] slope hold_slope
+# A first ramp with side 2 idle sets the slope of the comparator runs. Side
+# 1's hold is taken to about V_thr on a nominal 4 pF, because its comparator
+# does not switch with both inputs near ground.
+set ipre_mid [expr {abs([dict get $corner_bias ipre_$code_mid])}]
+set pre1_idle [expr {56e-6 + $vthr_mid * 4e-12 / $ipre_mid}]
+lassign [slope_run slope_idle $code_mid $temp_c $vdd_c $vlow $vhigh "0 0" "0 0" 72u [us $pre1_idle] \
+  {{89.9e-6 93e-6}}] \
+  slope hold_slope residue_idle step_idle - hold_idle
 
 # Comparator delays and the timer, each condition, stored at 100 nA. The
 # compensation-mode rise is kept as the hold it leaves below V_thr, divided by
@@ -152,29 +162,62 @@ foreach condition $conditions {
   dict for {name value} [dict get $delays "[label $t]_[label $v]"] { dict set params $name.$suffix $value }
 }
 
-# The ramp again, with side 2 compensating during it as in operation: the
-# precharge and discharge switch the mirror's large outputs, which moves
-# V_ref and with it the ramp current for several microseconds.
-set ipre_mid [expr {abs([dict get $corner_bias ipre_$code_mid])}]
-set iref_mid [expr {abs([dict get $corner_bias iref_$code_mid])}]
-set stored [dict get $delays $key_c]
-set scale [expr {$inom / $iref_mid}]
-set t_rise [expr {[dict get $stored rise_comp] * $scale}]
-set t_fall [expr {[dict get $stored fall_comp] * $scale}]
-set t_timer [expr {[dict get $stored timer] * $scale}]
+# The ramp again at each condition, with side 2 compensating during it as in
+# operation: the precharge and discharge switch the mirror's large outputs,
+# which moves V_ref and with it the ramp current for several microseconds.
+# Side 2's own ramp ends just past V_comp, as it does before a handover. The
+# clock-mode rise of side 1 is taken here too, on the core's own ramp and hold
+# nodes, and replaces the comparator run's figure at full bias, because the
+# comparator in the core is slower than behind the comparator run's sources.
 set c_hold [expr {$idis_mid / $hold_slope}]
-set vcomp [expr {$vthr_mid - $hold_slope * $t_rise}]
-set t_set [expr {60e-6 + $vcomp * $c_hold / $ipre_mid}]
-set t_pre [expr {90e-6 + ($vthr_mid - $vcomp) * $c_hold / $ipre_mid + $t_fall + $t_timer}]
-set t_dis [expr {$t_pre + $ipre_mid / $idis_mid * ($t_fall + $t_timer) + $t_rise}]
-proc us {t} { return [format %.4fu [expr {$t * 1e6}]] }
-set pre2 "0 0 60u 0 60.001u h [us $t_set] h [us [expr {$t_set + 1e-9}]] 0 90u 0 90.001u h [us $t_pre] h [us [expr {$t_pre + 1e-9}]] 0"
-set dis2 "0 0 [us $t_pre] 0 [us [expr {$t_pre + 1e-9}]] h [us $t_dis] h [us [expr {$t_dis + 1e-9}]] 0"
-lassign [slope_run slope $code_mid $temp_c $vdd_c $vlow $vhigh $pre2 $dis2] slope hold_slope residue step
-dict set params c_ramp [expr {$iramp_mid / $slope}]
-dict set params c_hold [expr {$idis_mid / $hold_slope}]
-dict set params ramp_residue $residue
-dict set params hold_step $step
+# Side 1's hold ended tens of mV above I_pre * t / C_hold in the idle run, so
+# that offset comes off the precharge length
+set pre1_offset [expr {$hold_idle - $ipre_mid * ($pre1_idle - 56e-6) / $c_hold}]
+set fits [dict create]
+set clock_rise [dict create]
+dict for {key point} $unique {
+  lassign $point t v
+  set values_bias [dict get $bias $key]
+  set iref_here [expr {abs([dict get $values_bias iref_$code_mid])}]
+  set iramp_here [expr {abs([dict get $values_bias iramp_$code_mid])}]
+  set idis_here [expr {abs([dict get $values_bias idis_$code_mid])}]
+  set ipre_here [expr {abs([dict get $values_bias ipre_$code_mid])}]
+  set vthr_here [dict get $values_bias vthr_$code_mid]
+  set slope_here [expr {$slope * $iramp_here / $iramp_mid}]
+  set hold_slope_here [expr {$hold_slope * $idis_here / $idis_mid}]
+  set stored [dict get $delays $key]
+  set scale [expr {$inom / $iref_here}]
+  set t_rise [expr {[dict get $stored rise_comp] * $scale}]
+  set t_fall [expr {[dict get $stored fall_comp] * $scale}]
+  set t_timer [expr {[dict get $stored timer] * $scale}]
+  set t_clock [expr {[dict get $stored rise_clock] * $scale}]
+  set vcomp [expr {$vthr_here - $hold_slope_here * $t_rise + $step_idle}]
+  set t_set [expr {60e-6 + $vcomp * $c_hold / $ipre_here}]
+  set t_pre [expr {90e-6 + ($vthr_here - $vcomp) * $c_hold / $ipre_here + $t_fall + $t_timer}]
+  set t_dis [expr {$t_pre + $ipre_here / $idis_here * ($t_fall + $t_timer) + $t_rise}]
+  set pre2 "0 0 60u 0 60.001u h [us $t_set] h [us [expr {$t_set + 1e-9}]] 0 90u 0 90.001u h [us $t_pre] h [us [expr {$t_pre + 1e-9}]] 0"
+  set dis2 "0 0 [us $t_pre] 0 [us [expr {$t_pre + 1e-9}]] h [us $t_dis] h [us [expr {$t_dis + 1e-9}]] 0"
+  set chg2_on [bench::ramp_start $vcomp $residue_idle $slope_here $t_clock 90e-6 65e-6]
+  set pre1_off [expr {56e-6 + ($vcomp - $pre1_offset) * $c_hold / $ipre_here}]
+  set cross [expr {90e-6 + ($vcomp - $residue_idle) / $slope_here}]
+  set windows [list {89.9e-6 93e-6} [list [expr {$cross - 1e-6}] [expr {$cross + 1.2e-6}]]]
+  lassign [slope_run slope_$key $code_mid $t $v $vlow $vcomp $pre2 $dis2 [us $chg2_on] [us $pre1_off] \
+    $windows] \
+    slope_fit hold_slope_fit residue step clock -
+  if {$clock <= 0} { bench::fail "slope_$key.sp: the clock-mode rise is not positive" }
+  dict set fits $key [dict create c_ramp [expr {$iramp_here / $slope_fit}] ramp_residue $residue \
+    hold_step $step c_hold [expr {$idis_here / $hold_slope_fit}]]
+  dict set clock_rise $key [expr {$clock / $scale}]
+}
+set corner_fit [dict get $fits $key_c]
+foreach name {c_ramp c_hold ramp_residue hold_step} { dict set params $name [dict get $corner_fit $name] }
+set by_suffix [dict create]
+foreach condition $conditions {
+  lassign $condition t v suffix
+  dict set by_suffix $suffix [dict get $fits "[label $t]_[label $v]"]
+  dict set params rise_clock.$suffix [dict get $clock_rise "[label $t]_[label $v]"]
+}
+foreach {name value} [bench::relative_terms $by_suffix $corner_fit] { dict set params $name $value }
 
 # Parameter file of this run
 set run [file join {*}[lrange [file split $dir] end-3 end]]

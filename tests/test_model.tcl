@@ -45,6 +45,20 @@ foreach {code expected} {0 27.0 1 27.216 64 40.824 127 54.432} {
   }
 }
 
+# Known answers off the corner: C_ramp scaled at 70 C, residue and hold step moved at 1.4 V and 0 C
+foreach {temp vdd expected} {27 1.8 27.0 70 1.8 32.36 48.5 1.8 29.68 27 1.4 24.3 0 1.8 26.88} {
+  lassign [run +params=$root/tests/cases/model_known_terms.params +code=0 +temp=$temp +vdd=$vdd] status output values
+  set name "known terms at $temp C, $vdd V"
+  if {$status == 0 && [dict exists $values period_clk_us]} {
+    set clk [dict get $values period_clk_us]
+    set model [dict get $values period_model_us]
+    check $name [expr {abs($clk - $expected) < 1e-3 && abs($model - $expected) < 1e-3}] \
+      "clk_out $clk us, period() $model us, expected $expected us"
+  } else {
+    check $name 0 "no period: [string range $output 0 200]"
+  }
+}
+
 # The event run must agree with the closed form on every parameter file
 foreach corner {tt ss_cold ff_hot} {
   foreach code {0 47 127} {
@@ -61,7 +75,8 @@ foreach corner {tt ss_cold ff_hot} {
 
 # Bad parameter files must stop the run
 foreach {name file} {garbled model_garbled.params missing model_missing.params
-                     unknown model_unknown.params absent model_absent.params} {
+                     unknown model_unknown.params absent model_absent.params
+                     missing_scale model_missing_scale.params} {
   lassign [run +params=$root/tests/cases/$file] status output values
   set fatal [regexp {FATAL} $output]
   check "$name file" [expr {$status != 0 && $fatal && ![dict exists $values period_clk_us]}] \

@@ -95,6 +95,55 @@ must_fail steps_rising {
 }
 must_fail steps_short { bench::trim_steps {3 2 1} }
 
+# Side 2's ramp start: 0.45 V from 10 mV at 30 kV/s with a 100 ns rise delay ends at 90 us
+set start [bench::ramp_start 0.45 0.01 3e4 100e-9 90e-6 65e-6]
+check "ramp start" [near $start [expr {90e-6 - 0.44 / 3e4 - 100e-9}] 1e-12] "start [format %.6g $start] s"
+must_fail ramp_start_early { bench::ramp_start 0.45 0.01 1e4 100e-9 90e-6 65e-6 }
+must_fail ramp_start_flat { bench::ramp_start 0.45 0.01 0 100e-9 90e-6 65e-6 }
+must_fail ramp_start_below { bench::ramp_start 0.005 0.01 3e4 100e-9 90e-6 65e-6 }
+
+# Timestep marks: windows given in either order toggle every step inside
+foreach {order windows} {forward {{1e-6 1.03e-6} {2e-6 2.02e-6}} reverse {{2e-6 2.02e-6} {1e-6 1.03e-6}}} {
+  set points [bench::marks $windows 10e-9]
+  set expected {0 0 1.0000u 1 1.0100u 0 1.0200u 1 1.0300u 0 2.0000u 1 2.0100u 0 2.0200u 1}
+  check "marks, $order" [expr {$points eq $expected}] $points
+}
+must_fail marks_overlap { bench::marks {{1e-6 3e-6} {2e-6 4e-6}} 10e-9 }
+must_fail marks_reversed { bench::marks {{3e-6 1e-6}} 10e-9 }
+must_fail marks_garbled { bench::marks {{1us 3e-6}} 10e-9 }
+must_fail marks_no_step { bench::marks {{1e-6 3e-6}} 0 }
+
+# Ramp terms against the corner, conditions given in both orders
+set corner [dict create c_ramp 4e-12 ramp_residue 0.008 hold_step -0.0003]
+set cold [dict create c_ramp 3.96e-12 ramp_residue 0.0095 hold_step -0.0001]
+set hot [dict create c_ramp 4.1e-12 ramp_residue 0.0065 hold_step -0.0006]
+foreach {order fits} [list forward [dict create t0 $cold t27 $corner t70 $hot] \
+                           reverse [dict create t70 $hot t27 $corner t0 $cold]] {
+  set terms [bench::relative_terms $fits $corner]
+  check "ramp terms, $order" [expr {[near [dict get $terms c_ramp_scale.t0] 0.99 1e-12]
+    && [near [dict get $terms c_ramp_scale.t70] 1.025 1e-12] && [dict get $terms c_ramp_scale.t27] == 1.0
+    && [near [dict get $terms ramp_residue_shift.t0] 0.0015 1e-9]
+    && [near [dict get $terms ramp_residue_shift.t70] -0.0015 1e-9]
+    && [near [dict get $terms hold_step_shift.t70] -0.0003 1e-9] && [dict get $terms hold_step_shift.t27] == 0.0}] \
+    "scale t0 [dict get $terms c_ramp_scale.t0], shift t70 [dict get $terms ramp_residue_shift.t70]"
+}
+must_fail ramp_terms_missing {
+  bench::relative_terms [dict create t0 [dict create c_ramp 4e-12 ramp_residue 0.008]] \
+    [dict create c_ramp 4e-12 ramp_residue 0.008 hold_step 0]
+}
+must_fail ramp_terms_garbled {
+  bench::relative_terms [dict create t0 [dict create c_ramp 4e-12 ramp_residue 8mV hold_step 0]] \
+    [dict create c_ramp 4e-12 ramp_residue 0.008 hold_step 0]
+}
+must_fail ramp_terms_no_corner {
+  bench::relative_terms [dict create t0 [dict create c_ramp 4e-12 ramp_residue 0.008 hold_step 0]] \
+    [dict create ramp_residue 0.008 hold_step 0]
+}
+must_fail ramp_terms_negative {
+  bench::relative_terms [dict create t0 [dict create c_ramp -4e-12 ramp_residue 0.008 hold_step 0]] \
+    [dict create c_ramp 4e-12 ramp_residue 0.008 hold_step 0]
+}
+
 # ngspice logs
 set handle [open [file join $root tests cases model_ngspice.log] r]
 set text [read $handle]

@@ -32,7 +32,7 @@ module model_smoke_tb;
   int    code;
   real   edges[$];
   int    edge_count = 0;
-  real   measured, expected;
+  real   measured, expected, condition;
 
   always @(posedge clk_out) begin
     edges.push_back($realtime);
@@ -44,6 +44,8 @@ module model_smoke_tb;
     if (!$value$plusargs("code=%d", code)) code = 47;
     trim_in = code[6:0];
     u_osc.load(params);
+    if ($value$plusargs("temp=%f", condition)) u_osc.temp_c = condition;
+    if ($value$plusargs("vdd=%f", condition)) u_osc.vdd_v = condition;
     #1 rst_n = 1'b0;
     #1000 rst_n = 1'b1;
 
