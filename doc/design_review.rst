@@ -178,8 +178,8 @@ The cases R18 to R24 came from that round.
    * - R21
      - medium
      - Several flip-flops clocked by c2 read held1, phase1 or the level of c1, so a c1 edge within a flip-flop's window of the c2 edge could split the state.
-     - late1 alone reads held1 at the end of side 2's ramp, and late2 alone reads held2 at the end of side 1's. held is the parity of two flip-flops, so each event moves one of them, and a side's release at the end of its own ramp reads nothing of the other side. The constraints declare the event clocks asynchronous with the separation of their events as the reason and put generated clocks on the clock gate's output and on clk_out.
-     - Gate-level run with c1 and c2 within 0.9 ns of each other in both orders, 14 cases at three delay seeds: the state stays consistent and the clock goes on in every case. start1_hold and skip1_hold still sample the level of c1, at the first hold after a clear, when side 1's hold node is cleared and its comparator static. Seed 2 flags a same-clock data change 0.962 ns after a done2 edge (listed miss ctrl_gate:seed2). The compensation bench gives 42.8 % and 52.2 % of the half period at tt and 55.5 % and 63.6 % at ff_hot, lp low and high, as before the repair. The flow's hold check on the same-clock path from clear_end1 to skip2_timer, both on done1, left 0.455 ns of slack at the fast corner and 2.210 ns at the slow one (routed, extracted, 5 % derate, flow bench run of 04:04 on the repaired netlist).
+     - late1 alone reads held1 at the end of side 2's ramp, and late2 the mirror. A side stays held after its own ramp until the other side's ramp starts, and held is the parity of two flip-flops clocked on different events. The constraints declare the event clocks asynchronous with the separation of their events as the reason and put generated clocks on the clock gate's output and on clk_out.
+     - Gate-level run with c1 and c2 within 0.9 ns of each other in both orders, 14 cases at three delay seeds: the state stays consistent and the clock goes on in every case. start1_hold and skip1_hold still sample the level of c1, at the first hold after a clear, when side 1's hold node is cleared and its comparator static. Seed 3 flags a same-clock data change 0.68 ns after a c2 edge (listed miss ctrl_gate:seed3). The later release lengthens the compensation: 49.8 % and 66.6 % of the half period at tt and 68.2 % and 86.9 % at ff_hot, lp low and high, so the 75 % window is missed at ff_hot with lp set (listed miss compensation_window:ff_hot, doc/design_notes.md). The flow's hold check on the same-clock path from clear_end1 to skip2_timer, both on done1, left 0.455 ns of slack at the fast corner and 2.210 ns at the slow one (routed, extracted, 5 % derate, flow bench run of 04:04 on the repaired netlist).
    * - R22
      - medium
      - A reference that stopped after the search had begun left a partial code with neither cal_done nor cal_err.

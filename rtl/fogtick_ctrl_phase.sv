@@ -202,9 +202,9 @@ module fogtick_ctrl_phase (
 
   // Compensation of side 1
   // Each side steps through four states, one bit at a time: precharge
-  // (held1 and discharging1 low), discharge, held, ramping. The end of its
-  // ramp begins the next precharge. If side 2 is late at that edge, late2
-  // restarts the sequence, and the clear ends that precharge at once.
+  // (held1 and discharging1 low), discharge, held, ramping. After its ramp
+  // the side stays held until side 2's ramp starts, which begins the next
+  // precharge. If side 2 is late, late2 restarts the sequence instead.
   // cross1 starts the timer when c1 falls and stays up until c1 falls at the
   // start of the next ramp, so that event ends done1.
   // Some data inputs move just after their own clock edge through a
@@ -226,19 +226,18 @@ module fogtick_ctrl_phase (
     else          base1 <= held1 ? toggle1 : base1;
 
   // held1 is the parity of two flip-flops, so each event moves one of them.
-  // c1 rising sets it at the end of the compensation and releases it at the
-  // end of the ramp. The release reads no state of side 2, because whether
-  // side 2 had held by then is decided by late2 alone. Releasing it later,
-  // at side 2's ramp start, cost the compensation one comparator fall delay
-  // and a slower fall, up to 87 % of a half period at ff_hot with lp set.
+  // c1 rising sets it at the end of the compensation. Once side 1 has ramped
+  // (discharging1 low again), it is released when c2 falls at the start of
+  // side 2's ramp, not at the end of side 1's own ramp, because whether
+  // side 2 had held by then is decided by late2 alone.
   assign held1    = hold1_set ^ hold1_free;
-  assign release1 = ramping1 & ~discharging1;
+  assign release1 = ramping2 & held1 & ~discharging1;
 
   always_ff @(posedge c1 or negedge clear_n)
     if (!clear_n) hold1_set <= 1'b0;
     else          hold1_set <= hold1_now ? ~hold1_free : hold1_set;
 
-  always_ff @(posedge c1 or negedge clear_n)
+  always_ff @(negedge c2 or negedge clear_n)
     if (!clear_n) hold1_free <= 1'b0;
     else          hold1_free <= release1 ? hold1_set : hold1_free;
 
@@ -259,13 +258,13 @@ module fogtick_ctrl_phase (
     else          base2 <= held2 ? toggle2 : base2;
 
   assign held2    = hold2_set ^ hold2_free;
-  assign release2 = ramping2 & ~discharging2;
+  assign release2 = ramping1 & held2 & ~discharging2;
 
   always_ff @(posedge c2 or negedge clear_n)
     if (!clear_n) hold2_set <= 1'b0;
     else          hold2_set <= hold2_now ? ~hold2_free : hold2_set;
 
-  always_ff @(posedge c2 or negedge clear_n)
+  always_ff @(negedge c1 or negedge clear_n)
     if (!clear_n) hold2_free <= 1'b0;
     else          hold2_free <= release2 ? hold2_set : hold2_free;
 

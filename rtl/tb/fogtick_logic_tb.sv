@@ -433,10 +433,11 @@ module fogtick_logic_tb;
       check_rules(0);
 
     // Compensation at the overrun boundary. Side k's compensation starts
-    // at the end of its own ramp, so it fits when t_comp is under the half
-    // period. t_comp grows by five timer lengths (one for the timer, four
-    // for the discharge of the precharge overshoot), so the timer is moved
-    // to put the margin at +2 % or -2 % of the half period.
+    // when the other side's ramp begins and its comparator falls, so it
+    // fits when t_fall_clock + t_comp is under the half period. t_comp
+    // grows by five timer lengths (one for the timer, four for the
+    // discharge of the precharge overshoot), so the timer is moved to put
+    // the margin at +2 % or -2 % of the half period.
     end else if (case_name == "overrun_fits" || case_name == "overrun_misses") begin
       real half_s, comp, margin, timer_now, timer_new, direction;
       int  earlier;
@@ -446,7 +447,7 @@ module fogtick_logic_tb;
       half_s = osc.period_at(7'(best_code())) / 2.0;
       comp = osc.compensation_share_at(7'(best_code())) * half_s;
       osc.operating_point_at(7'(best_code()));
-      margin = half_s - comp;
+      margin = half_s - osc.t_fall_clock - comp;
       timer_now = osc.t_timer;
       timer_new = timer_now + (margin - direction * 0.02 * half_s) / 5.0;
       $display("%s: half period %0.3f us, compensation %0.3f us, fall %0.3f us, timer %0.3f to %0.3f us",

@@ -87,9 +87,9 @@ The first sampler layout put the timer PMOS and NMOS in separate rows about 15 u
 supply_steps at the logic view's settings (trtol 2, chgtol 1e-16) put the first clock edge 8.3 us earlier at a 20 ns largest step than at 200 ns. A copy of the deck that also saved every flip-flop output of the phase control, both timer nodes and both hold nodes (run at tt on the netlist of commit 2c84ac4, 70 us each, not kept) gave the same first edges as before, 34.73 and 43.04 us after release. Every saved event agreed within 15 ns up to 26.98 us after release: the clear with both timers, the compensation of side 2, and side 1's precharge, timer and discharge. At 26.996 us, in the 20 ns run only, cross1, toggle1, clear_end1 and start2_timer fell and base1 rose, all inside one accepted step of 2.9 ns that followed a step of 14.7 ns. No clock or reset input of those flip-flops moved (c1, c2, done1, done2, late1 and late2 were all still), and c1 rose 14 ns later, when side 1's discharge ended. With clear_end1 low the holds were cleared and the start sequence ran again from a different state, so the first clock edge came early. The 200 ns run took c1's edge as the RTL does and matches the runs at trtol 1 and chgtol 1e-17. The fault is the step control again, not the logic: a long step ends just before a comparator edge, and the next one lands the cells' latches in the other state. The supply bench keeps its 200 ns step, and supply_steps now writes its control and timer nets to a file in each run folder so that the two runs can be compared event by event.
 
 ## A race sampled by several flip-flops
-late1, held2 and the start flip-flops of side 1 all read held1 on the same c2 edge, the end of side 2's ramp. Near the overrun boundary c1 rises at the end of side 1's compensation within a gate delay of that edge, so the flip-flops could resolve differently and split the state. late1 is now the only flip-flop that reads held1 there, and late2 the only one that reads held2 at the end of side 1's ramp. held1 and held2 became the parity of two flip-flops each (hold1_set and hold1_free, both on c1 rising), so each event moves only one of them, and the release of a held side at the end of its own ramp no longer reads the other side's held. If the other side is late at that edge, the late flip-flop's clear ends the new precharge at once. The gate-level run now puts c1 and c2 within 0.9 ns of each other in both orders, and every such case keeps a consistent state at three delay seeds.
+late1, held2 and the start flip-flops of side 1 all read held1 on the same c2 edge, the end of side 2's ramp. Near the overrun boundary c1 rises at the end of side 1's compensation within a gate delay of that edge, so the flip-flops could resolve differently and split the state. late1 is now the only flip-flop that reads held1 there, and late2 the mirror. A side stays held after its own ramp and is released when the other side's comparator falls at the start of that side's ramp, a later event, so every other reader sees a settled held1. held1 and held2 became the parity of two flip-flops (hold1_set on c1 rising, hold1_free on c2 falling), so each event moves only one of them. The gate-level run now puts c1 and c2 within 0.9 ns of each other in both orders, and every such case keeps a consistent state at three delay seeds. A first version released the held side at the other side's ramp start without waiting for its own discharge to end, which sent side 2 straight back into discharge after the start sequence and restarted the clock endlessly. The release now also waits for discharging to be low.
 
-Two earlier versions failed. The first released the held side at the other side's ramp start without waiting for its own discharge to end, which sent side 2 straight back into discharge after the start sequence and restarted the clock endlessly. The second waited for that, but the release at the other side's ramp start delayed every precharge by one comparator fall delay, and the comparator, having rested high for it, then fell more slowly. The compensation bench gave 49.8 % and 66.6 % of the half period at tt and 68.2 % and 86.9 % at ff_hot (lp low and high), against 42.8 %, 52.2 %, 55.5 % and 63.6 % before and a window of 75 %. With the release at the end of the side's own ramp the bench gives 42.8 %, 52.2 %, 55.5 % and 63.6 % again.
+The repair costs compensation time. The release at the other side's ramp start delays every precharge by one comparator fall delay, and the comparator, having rested high for it, then falls more slowly. The compensation bench gives 49.8 % and 66.6 % of the half period at tt and 68.2 % and 86.9 % at ff_hot (lp low and high, code 54), against 42.8 %, 52.2 %, 55.5 % and 63.6 % before and the 75 % window that the timer was sized for. A version that released the side at the end of its own ramp instead, reading nothing of the other side, gave the old 42.8 % to 63.6 % back and passed the gate-level run, the logic bench and a calibration at ff_hot, but in the supply bench on transistors clk_out rose at 48.04 us and did not fall again within 38 us, so the oscillator stopped after its first edge. There was no time to find where the kit cells left the RTL's sequence, so that version was dropped, and the compensation window at ff_hot with lp set stays a listed miss (compensation_window:ff_hot). The clock still runs there, because the compensation ends before the other side's ramp, but the margin against a restart is 13 % of a half period instead of 25 %.
 
 ## A skip ended on the edge that raised held
 The gate-level run at seed 3 showed a pre1 pulse that the RTL does not have. The skip of side 1's first precharge ended at run, on the same c1 edge that raised held1, and held1 arrived one cell later, so pre1 was enabled for that cell delay. A skip now lasts until that side's first ramp starts (ramped1, clocked by c1 falling).
@@ -117,3 +117,6 @@ calibrate used to run to 6.4 ms and the fixed-code benches to 520 us whatever th
 
 ## The jitter estimate found the bias off at ss_cold
 The first run of benches/review/jitter.sp at ss_cold printed a ramp current of 0.27 nA and a period jitter of 3.6 us. Its .noise runs start from an operating point, and at 1.4 V the bias loop has a stable off state there, because the start-up branch acts only in a transient. A nodeset of 0.45 V on rt puts the operating point on the running state, and the three corners then give 11.6 to 14.1 ns of period jitter (estimate). A .noise or .op deck of the bias needs that nodeset at every corner.
+
+## The model drifted with temperature where the circuit does not
+With C_ramp, the ramp residue and the hold step fitted at the corner's own temperature only, the model at tt and code 54 was −0.18, +0.13 and +0.54 % off whole-circuit runs at 0, 27 and 70 C, and its curve moved by 0.75 % from 0 to 70 C where the transistors moved by 0.02 %. Most of it was the comparator's delay in clock mode: inside the core it ends each ramp 380 to 390 ns after the crossing, while the comparator bench alone gave 342 ns. The slope run now measures that delay in the core, with side 1's hold precharged near V_comp, and fits C_ramp, the residue and the hold step at 0, 27 and 70 C and at 1.4, 1.8 and 1.95 V. A mark source that toggles every 10 ns, tied to nothing in the IP, forces short steps around the ramp start and the crossing, because at a 50 ns step the measured delay scattered by up to 15 ns. The same check then gave −0.05, +0.03 and +0.17 % over temperature and +0.21, +0.15 and −0.09 % at 1.4, 1.6 and 1.95 V. The model still moves 0.24 % from 0 to 70 C and is flat against supply where the transistors rise 0.29 %: at 1.4 V the circuit's ramp slope is about 0.14 % lower than the model has it, and the in-core delay grows by about 16 ns where the fit has 3 ns, neither of which is explained yet. The first version of this slope run never switched side 1's comparator, because its hold sat at 0.14 V, and the next one left the hold 60 mV above I_pre·t/C_hold; the run now precharges that hold to about V_thr and takes the offset seen in the idle run off the precharge length.
