@@ -164,12 +164,12 @@ The cases R18 to R24 came from that round.
      - high
      - The bench run times of a CI run added up to about 160 minutes, and the model bench and the flow would add 25 to 40 more. On a machine with 2 cores that is beyond CI's 120 minutes, and on 8 cores the supply bench started 12.5 minutes into the run.
      - The supply bench is listed first. calibrate pauses at cal_done and ends 0.35 ms later, the fixed-code benches end half a period past their ninth edge, and the supply bench averages over one period from its first edge. The model bench's whole-circuit points are short fixed-code runs.
-     - CI_R18
+     - CI run of commit 8677503 on a fresh clone: 41 min 53 s on 8 cores, and 174.7 minutes of bench runs in all, the fault reruns included (budget 45 and 180). calibrate ended 0.35 ms after cal_done with the same codes and errors as the 6.4 ms runs, in 24.4 to 25.4 minutes each, and the supply bench took 29.3 minutes against 38 before. The sign-off starts its benches in the order of the locked rows, not of the configuration, so the supply bench still started about 7 minutes in.
    * - R19
      - high
      - The model's period left out the capacitance on the ramp node beyond the capacitor leaf and the change of V_thr/V_ref with I_ref over the trim range, each worth about half of the 1 % agreement.
      - C_ramp comes from a ramp-slope run of the ramp node with every leaf attached, and V_thr/V_ref and k_ramp are fitted against I_ref from bias runs at several codes.
-     - model row. MODEL_R19
+     - model row in the same CI run: the largest difference between model and transistors over codes 0, 32, 64, 96 and 127 is 0.128 % at tt, 0.123 % at ss_cold and 0.278 % at ff_hot (limit 1 %). The bench prints the fitted C_ramp (3.82 pF at tt, about 9 % above the drawn 3.5 pF), V_thr/V_ref and k_ramp against I_ref, and every other parameter.
    * - R20
      - medium
      - The model had comparator edges at the crossing itself and no timer length, so its compensation was 0.7 to 1.8 us short and it took the restart path at the wrong code.
@@ -189,7 +189,7 @@ The cases R18 to R24 came from that round.
      - medium
      - At the logic view's step settings the first clock edge of the supply bench came 8.31 us earlier at a 20 ns largest step than at 200 ns, and where the two runs parted was not known.
      - supply_steps was rerun with the phase flip-flops, the timer nodes and the hold nodes saved, and the supply bench prints its clock frequency.
-     - The runs agree on every saved event within 15 ns up to 26.98 us after release. At 26.996 us, in the 20 ns run only, four flip-flops reset by clear_n fell and one rose inside one 2.9 ns step, with none of their clock or reset inputs moving, 14 ns before c1 rose (doc/design_notes.md). The 200 ns run follows the RTL, as the tighter runs do; the 20 ns case stays listed (supply_steps:tt). SUPPLY_R23
+     - The runs agree on every saved event within 15 ns up to 26.98 us after release. At 26.996 us, in the 20 ns run only, four flip-flops reset by clear_n fell and one rose inside one 2.9 ns step, with none of their clock or reset inputs moving, 14 ns before c1 rose (doc/design_notes.md). The 200 ns run follows the RTL, as the tighter runs do; the 20 ns case stays listed (supply_steps:tt). In the CI run the supply bench measured 31.15 kHz over its period at code 54 (no trim search), from its first rising edge 43.04 us after release.
    * - R24
      - low
      - The resistor of res_high_po and res_generic_po cannot cancel its own first-order drift in this kit, and the README said nothing of that.

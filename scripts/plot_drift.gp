@@ -2,7 +2,7 @@
 # Call with: gnuplot -e "dir='...'; out_temp='...'; out_supply='...'" scripts/plot_drift.gp
 set terminal pngcairo size 640,400 font "sans,10" noenhanced
 set grid
-set key top left
+set key bottom left
 
 set output out_temp
 set xlabel "temperature (C)"
