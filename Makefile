@@ -92,7 +92,7 @@ plots: all
 
 # datasheet curves from simulations: frequency against temperature at the
 # three corners and against supply at tt, bias start-up at the three corners,
-# and the supply current at tt (the supply bench, about 25 minutes); needs gnuplot
+# and the supply current at tt (the supply bench, about 30 minutes); needs gnuplot
 DATASHEET := build/datasheet
 datasheet-plots: all layout
 	mkdir -p $(DATASHEET)
