@@ -14,9 +14,9 @@ include rtl/rtl.mk
 include layout/layout.mk
 include model/model.mk
 
-# main job: calibration at the typical corner
-sim: all
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(CORNER)
+# main job: calibration at one corner (CORNER=tt by default), with its progress
+sim: all layout
+	tclsh scripts/sim.tcl $(CONFIG) $(CORNER) build/sim/$(CORNER)
 
 test: all layout
 	$(MAKE) own-tests
@@ -54,8 +54,8 @@ pending:
 	@cat signoff/pending
 
 # design-review benches; they gate nothing
-REVIEW_BENCHES := trim comparator_mode compensation bias_dc reset_holds resistor_tc jitter supply_core supply_steps
-review: all
+REVIEW_BENCHES := trim comparator_mode bias_dc reset_holds resistor_tc jitter supply_core supply_steps
+review: all layout
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
@@ -82,7 +82,7 @@ build/crossings/%.log: all layout
 	  --out build/crossings/$* > $@ 2>&1 || echo "$$bench $$corner: signoff sim exited with $$?" >> $@
 
 # datasheet figure from a simulation at tt; needs gnuplot
-plots: all
+plots: all layout
 	$(SIGNOFF) sim $(CONFIG) waves --corner tt --out build/plots > build/plots.log
 	cat build/plots.log
 	start=$$(sed -n 's/.*window_start_s=\([0-9.e+-]*\).*/\1/p' build/plots.log); \

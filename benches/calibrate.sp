@@ -7,15 +7,43 @@ Calibrate: supply ramp, reset release, trim search against the reference
 set num_threads=1
 save clk_out cal_done cal_err rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 half
 
-* stop at the figure
-* The run pauses when cal_done rises and ends 0.35 ms later, about eleven
-* periods, two or more past the ninth clock edge that the error is taken to.
-* Without cal_done it runs on to 6.4 ms and the measures below fail.
+* progress, and the stop at the figure
+* The run pauses every 0.5 ms to print the simulated time and the code, and
+* when cal_done rises. It ends 0.35 ms after cal_done, about eleven periods,
+* two or more past the ninth clock edge that the error is taken to. Without
+* cal_done it runs on to 6.4 ms and the measures below fail.
+let report_at = 0.5m
+let cal_end = 6.4m
+let calibrated = 0
 stop when v(cal_done) > 0.6
+stop when time > $&report_at
 tran 20n 6.4m 0 100n
-if length(time) > 0
-  let cal_end = time[length(time) - 1] + 0.35m
+while length(time) > 0
+  let at = length(time) - 1
+  let now = time[at]
+  if now ge cal_end
+    break
+  end
+  let vh = v(half)[0]
+  let code_now = (v(trim0)[at] gt vh) + 2 * (v(trim1)[at] gt vh) + 4 * (v(trim2)[at] gt vh)
+  let code_now = code_now + 8 * (v(trim3)[at] gt vh) + 16 * (v(trim4)[at] gt vh)
+  let code_now = code_now + 32 * (v(trim5)[at] gt vh) + 64 * (v(trim6)[at] gt vh)
+  let now_ms = now * 1e3
+  echo "calibrate at $&now_ms ms, trim code $&code_now"
+  if calibrated = 0
+    if v(cal_done)[at] gt 0.6
+      let calibrated = 1
+      let cal_end = now + 0.35m
+    end
+  end
+  if now ge report_at
+    let report_at = report_at + 0.5m
+  end
   delete all
+  if calibrated = 0
+    stop when v(cal_done) > 0.6
+  end
+  stop when time > $&report_at
   stop when time > $&cal_end
   resume
 end

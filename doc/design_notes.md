@@ -120,3 +120,15 @@ The first run of benches/review/jitter.sp at ss_cold printed a ramp current of 0
 
 ## The model drifted with temperature where the circuit does not
 With C_ramp, the ramp residue and the hold step fitted at the corner's own temperature only, the model at tt and code 54 was −0.18, +0.13 and +0.54 % off whole-circuit runs at 0, 27 and 70 C, and its curve moved by 0.75 % from 0 to 70 C where the transistors moved by 0.02 %. Most of it was the comparator's delay in clock mode: inside the core it ends each ramp 380 to 390 ns after the crossing, while the comparator bench alone gave 342 ns. The slope run now measures that delay in the core, with side 1's hold precharged near V_comp, and fits C_ramp, the residue and the hold step at 0, 27 and 70 C and at 1.4, 1.8 and 1.95 V. A mark source that toggles every 10 ns, tied to nothing in the IP, forces short steps around the ramp start and the crossing, because at a 50 ns step the measured delay scattered by up to 15 ns. The same check then gave −0.05, +0.03 and +0.17 % over temperature and +0.21, +0.15 and −0.09 % at 1.4, 1.6 and 1.95 V. The model still moves 0.24 % from 0 to 70 C and is flat against supply where the transistors rise 0.29 %: at 1.4 V the circuit's ramp slope is about 0.14 % lower than the model has it, and the in-core delay grows by about 16 ns where the fit has 3 ns, neither of which is explained yet. The first version of this slope run never switched side 1's comparator, because its hold sat at 0.14 V, and the next one left the hold 60 mV above I_pre·t/C_hold; the run now precharges that hold to about V_thr and takes the offset seen in the idle run off the precharge length.
+
+## The sign-off run did not fit a slower machine
+On a machine of the same kind as the one behind the earlier CI times, the d_cosim decks ran about twice as slowly: drift at tt took 234 s alone against 119 s, and calibrate at tt ran past its 40-minute time-out. With seven other runs beside it a drift run took 330 to 350 s, so a full CI load slows each run by another 1.4 to 1.5 times. A profile of a 200 us piece of the drift deck at tt put 75 % of the time in device evaluation, at 3.6 Newton iterations per time point. Between clock events the idle reference source (ref_on = 0, still a pulse) set a breakpoint at every would-be edge, and each logic event took 25 to 43 steps below 2 ns. In calibrate every reference edge costs about 22 time points, and 300 us of the search took 110 s alone, so 4.95 ms is about 30 minutes alone and 46 minutes in a loaded run.
+
+We tried three ways to make the runs shorter, each compared at tt with the plain settings (trtol 1, which ngspice sets for the d_cosim devices, Sparse 1.3, reltol 1e-3). Figures of the plain settings moved under changes that should not matter (the idle reference source shifted by 0.3 us or its period by 0.7 ns): drift_pct 0.089 to 0.127 %, f27_err_pct −4.945 to −4.962 %, and line 0.28 to 0.46 %/V.
+- Step control and solver, on a 300 us piece of calibrate and on whole benches. A larger itl4 changed nothing, gear took 1.6 times longer, and KLU alone gained a few percent. xtrtol = 3 was 1.3 times faster but gave drift_pct −0.052 %. Device bypass with KLU was twice as fast but lengthened the period by 0.16 to 0.2 %, and at reltol 2.5e-4, where the period agreed with a reltol 1e-4 run, it gained only 10 %. KLU with xtrtol = 2 ran calibrate 1.17 times faster with the same code and time (error +0.037 against +0.006 %), but moved line to 0.68 %/V, halfbias from −0.009 to −0.045 % and the compensation share from 49.8 and 66.6 % to 51.2 and 67.5 %. xtrtol = 2 alone gained 9 % on calibrate and kept drift_pct at 0.120 %, but moved the calibrated error to −0.053 %.
+- The reference source without breakpoints when it is off (its start moved past the run). drift took 13 % less time but read 0.193 % and f27_err_pct −5.011 %.
+- Shorter measurements. From the clock edges of one drift run per corner, single periods at tt spread from 32.077 to 32.126 us, so four periods instead of eight, or a start at 60 us instead of 100 us, moved drift_pct at ff_hot from 0.119 % to between 0.175 and 0.299 %.
+Slower receiver edges (the logic's pin loads on c1, c2, done1, done2 and ref_clk) made 38 % more time points, and faster bridge edges changed nothing. None of these agreed with the plain settings, so every deck keeps them. The bench run time and the CI time therefore stay above their budgets here, and that is a listed miss (ci_budget).
+
+## make sim printed nothing and missed the layouts
+`make sim` on a fresh clone stopped at "there is no file build/layout/fogtick_ramp.gds", because the target built the logic but not the four drawn leaves that the configuration simulates, and where it ran it printed nothing for the whole calibration. sim, review and plots now build the layouts. calibrate pauses every 0.5 ms to print the simulated time and the trim code, and scripts/sim.tcl shows those lines as the run goes and ends with the code, the error and the calibration time. The pauses moved the step pattern a little. A plain calibrate at tt with them ended at code 47 in 4.5844 ms with an error of −0.018 %, against +0.006 % without them.
