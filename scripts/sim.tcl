@@ -12,7 +12,7 @@ file delete -force $out
 set log [file join $out spec calibrate $corner run.log]
 set command [list signoff sim $config calibrate --corner $corner --out $out]
 puts "running: $command"
-puts "the deck prints its simulated time every 0.5 ms; a whole calibration takes 25 to 50 minutes"
+puts "the deck prints its simulated time every 0.5 ms; a whole calibration takes 30 to 50 minutes"
 flush stdout
 
 set pipe [open "|$command 2>@1" r]

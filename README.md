@@ -75,18 +75,18 @@ The capacitor array (about 130 by 90 um) and one comparator (about 47 by 21 um),
 
 ## Use
 
-Two commands do all the work. Both build the control logic first (Verilator model for d_cosim, and the gate-level view on sky130_fd_sc_hd).
+Two commands do all the work. Both build the control logic (Verilator model for d_cosim, and the gate-level view on sky130_fd_sc_hd) and the four drawn leaves first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | calibration at the typical corner, printing the final code, frequency error and calibration time |
+| `make sim` | calibration at the typical corner (CORNER=ss_cold or ff_hot for the others), printing the simulated time and the trim code every 0.5 ms and ending with the final code, frequency error and calibration time; it takes 30 to 50 minutes |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
 The other targets gate nothing and record what they find:
 
 | Command | What it does |
 |---|---|
-| `make review` | the design-review benches (trim, comparator_mode, compensation, bias_dc, reset_holds, resistor_tc, jitter, supply_core, supply_steps) at tt, ss_cold and ff_hot |
+| `make review` | the design-review benches (trim, comparator_mode, bias_dc, reset_holds, resistor_tc, jitter, supply_core, supply_steps) at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml (best with -j4) |
 | `make model-sweep` | every code over 1.4 to 1.95 V and 0 to 70 C at the three corners with the real-number model, and the datasheet's model curves |
 | `make datasheet-plots` | the datasheet's curves of frequency against temperature and supply, start-up and supply current, from transistor simulations |
