@@ -132,3 +132,10 @@ Slower receiver edges (the logic's pin loads on c1, c2, done1, done2 and ref_clk
 
 ## make sim printed nothing and missed the layouts
 `make sim` on a fresh clone stopped at "there is no file build/layout/fogtick_ramp.gds", because the target built the logic but not the four drawn leaves that the configuration simulates, and where it ran it printed nothing for the whole calibration. sim, review and plots now build the layouts. calibrate pauses every 0.5 ms to print the simulated time and the trim code, and scripts/sim.tcl shows those lines as the run goes and ends with the code, the error and the calibration time. The pauses moved the step pattern a little. A plain calibrate at tt with them ended at code 47 in 4.5844 ms with an error of −0.018 %, against +0.006 % without them.
+
+## The release at the ramp end stopped the kit cells through step control
+We brought back the release of a side at the end of its own ramp, which keeps the compensation at 55.5 and 63.6 % of the half period at ff_hot (lp low and high) instead of 68.2 and 86.9 %, and looked for the first event where the kit-cell run leaves the RTL's sequence. The debug decks were copies of the supply bench at tt, code 54, with every flip-flop of the phase control, both timer nodes and the comparator nodes saved, against the same deck with the RTL through d_cosim (build/, not kept).
+- The earlier version at the logic view's trtol 2 and chgtol 1e-16, 200 ns largest step: at 64.073 us, in one step of 3 ns after one of 15 ns, second2, hold2_set and start1_hold fell from 1.8 V to 0 V while their clock c2 was still at 0 V and clear_n at 1.8 V. cout2 was at 0.61 to 0.65 V, where the receiver's first inverter starts to switch, and c2 rose 16 ns later. Side 2 then precharged again instead of side 1 ramping, and the clock stopped after its first edge. At a 20 ns largest step it also stopped after its first edge.
+- A version whose phase, release and late flip-flops tell the end of a ramp by discharging, which no rising edge of the same comparator moves, instead of held, which the release drops on that edge. It passed the gate-level run at all three seeds (seed 3's window flag went away), the logic bench and the reset test, and gave 42.8 and 52.2 % at tt, 31.7 and 39.3 % at ss_cold and 55.5 and 63.6 % at ff_hot. supply_steps put its first clock edge 43.03 and 43.04 us after release at 20 and 200 ns, but the supply bench found no clock edge in 180 us. Its debug copy showed toggle2, whose clock done2 stayed at 1.8 V, fall through 0.88 V within one 3 ns step after a 15 ns step at 19.715 us, again while cout2 passed 0.62 to 0.66 V and 14 ns before c2 rose.
+- The earlier version at trtol 1 and chgtol 1e-17, 200 ns largest step: 100 us with four clock edges and the same 68 control events as the RTL. It took 67 minutes with other runs on the machine.
+No flip-flop can change with its clock and reset still, so the fault is the step control of the logic view again: a long step ends just before a comparator edge and the next one lands a latch in its other state. It depends on the step pattern (the two 200 ns decks differ only in their print step) and not on the logic. The release at the ramp end can land only with the kit-cell view at trtol 1 and chgtol 1e-17, which would take the supply bench from about 30 to about 60 minutes, and only after a 20 ns run at those settings agrees. Neither fits the bench-time budget on this machine, so the present release stays, with the compensation window at ff_hot listed.
