@@ -25,7 +25,7 @@ xip2 selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xin2 selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge timer
-* x is held at vdd while ext is low, then idly (about I_ref/2) empties it
+* x is held at vdd while ext is low, then idly (about I_ref) empties it
 * a 2 um MIM square plus the starved gates puts the timer between the slowest
 * comparator fall and the length that keeps a compensation under 75 % of a half period
 xtr x ext vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

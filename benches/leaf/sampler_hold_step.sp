@@ -25,8 +25,8 @@ iref_pre npre vss 400n
 xmpre1 npre npre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre2 ipre npre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* timer sink, 5/11 of I_ref as the bias gives it
-iref_dly vdd ndly 45.45n
+* timer sink, 10/11 of I_ref as the bias gives it
+iref_dly vdd ndly 90.91n
 xmdly1 ndly ndly vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdly2 idly ndly vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

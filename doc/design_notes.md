@@ -138,4 +138,23 @@ We brought back the release of a side at the end of its own ramp, which keeps th
 - The earlier version at the logic view's trtol 2 and chgtol 1e-16, 200 ns largest step: at 64.073 us, in one step of 3 ns after one of 15 ns, second2, hold2_set and start1_hold fell from 1.8 V to 0 V while their clock c2 was still at 0 V and clear_n at 1.8 V. cout2 was at 0.61 to 0.65 V, where the receiver's first inverter starts to switch, and c2 rose 16 ns later. Side 2 then precharged again instead of side 1 ramping, and the clock stopped after its first edge. At a 20 ns largest step it also stopped after its first edge.
 - A version whose phase, release and late flip-flops tell the end of a ramp by discharging, which no rising edge of the same comparator moves, instead of held, which the release drops on that edge. It passed the gate-level run at all three seeds (seed 3's window flag went away), the logic bench and the reset test, and gave 42.8 and 52.2 % at tt, 31.7 and 39.3 % at ss_cold and 55.5 and 63.6 % at ff_hot. supply_steps put its first clock edge 43.03 and 43.04 us after release at 20 and 200 ns, but the supply bench found no clock edge in 180 us. Its debug copy showed toggle2, whose clock done2 stayed at 1.8 V, fall through 0.88 V within one 3 ns step after a 15 ns step at 19.715 us, again while cout2 passed 0.62 to 0.66 V and 14 ns before c2 rose.
 - The earlier version at trtol 1 and chgtol 1e-17, 200 ns largest step: 100 us with four clock edges and the same 68 control events as the RTL. It took 67 minutes with other runs on the machine.
-No flip-flop can change with its clock and reset still, so the fault is the step control of the logic view again: a long step ends just before a comparator edge and the next one lands a latch in its other state. It depends on the step pattern (the two 200 ns decks differ only in their print step) and not on the logic. The release at the ramp end can land only with the kit-cell view at trtol 1 and chgtol 1e-17, which would take the supply bench from about 30 to about 60 minutes, and only after a 20 ns run at those settings agrees. Neither fits the bench-time budget on this machine, so the present release stays, with the compensation window at ff_hot listed.
+No flip-flop can change with its clock and reset still, so the fault is the step control of the logic view again: a long step ends just before a comparator edge and the next one lands a latch in its other state. It depends on the step pattern (the two 200 ns decks differ only in their print step) and not on the logic. The release at the ramp end can land only with the kit-cell view at trtol 1 and chgtol 1e-17, which would take the supply bench from about 30 to about 60 minutes, and only after a 20 ns run at those settings agrees. Neither fits the bench-time budget on this machine, so the present release stays and the timer was shortened instead (next note).
+
+## The compensation overran its window at ff_hot with lp set
+With the release at the other side's ramp start, a compensation at ff_hot with lp set took 86.9 % of the half period (code 54), against the 75 % that the timer was sized for. The release at a side's own ramp end could not land (previous note), so we took the other lever that the timer offers. A compensation lasts about five times the precharge, and the precharge ends one timer length after the comparator falls, so every 0.1 us of timer costs about 0.5 us of compensation. Each timer sink now has ten fingers of the V_thr diode's unit instead of five (about 10/11 I_ref) and a 16/2 cascode like the discharge sinks. The sinks still mirror the V_thr diode, so a timer still cannot end before V_thr is up.
+
+Runs with `signoff sim` on the schematic bias and the four drawn leaves, code 54, lp low / lp high:
+
+| Timer sink | Bench and corner | Figures |
+|---|---|---|
+| 5 fingers | compensation, ff_hot | 68.2 / 86.9 %, timer 1.01 us |
+| 8 fingers | compensation, ff_hot | 53.2 / 73.0 %, timer 0.66 us |
+| 10 fingers | compensation, ff_hot | 46.8 / 66.3 %, timer 0.53 us |
+| 10 fingers | compensation, tt and ss_cold | 36.5 / 53.7 % and 28.5 / 41.7 %, timer 0.51 and 0.48 us |
+| 5 and 10 fingers | halfbias, tt | −0.009 and −0.029 % |
+| 5 and 10 fingers | halfbias, ss_cold | −0.062 and −0.023 % |
+| 5 and 10 fingers | line, tt | 0.460 and 0.439 %/V |
+| 5 and 10 fingers | drift, tt | 0.100 and 0.109 % |
+| 10 fingers | startup, tt | 34.8 us |
+
+Eight fingers left too little margin. The timer follows the sink current almost exactly (1.01, 0.66 and 0.53 us), so little of it is gate delay. The timer must still outlast the comparator's fall at ss_cold with lp set, which decides whether both crossings start from a saturated first stage. A debug copy of the ss_cold compensation deck with the comparator's nodes saved (not kept) showed the first stage within 6.3 mV of vdd when ext rises and within 1.1 mV when discharge starts, and the comparator output reaching vss about 40 ns before the 0.49 us timer ends. That is now the tightest margin of the compensation, so a shorter timer would have to be checked against it first. halfbias and line stay within their run-to-run spread. The two timer sinks are parked on vdd while ext is low, so they add about 45 nA to the supply current. The supply bench at tt gave 1.009 uA with them (limit 1.8 uA), and its clock ran.
