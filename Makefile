@@ -54,7 +54,7 @@ pending:
 	@cat signoff/pending
 
 # design-review benches; they gate nothing
-REVIEW_BENCHES := trim comparator_mode bias_dc reset_holds resistor_tc jitter supply_core supply_steps
+REVIEW_BENCHES := trim comparator_mode compensation_ends bias_dc reset_holds resistor_tc jitter supply_core supply_steps
 review: all layout
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; \
@@ -69,7 +69,7 @@ supply-tight: all layout
 # that misses or fails is kept in its log and in the summary
 CROSSING_CONFIG  := signoff/crossings/fogtick.toml
 CROSSING_CORNERS := ss_cold_1v95 ff_hot_1v4 ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := trim startup bias_loop comparator_mode compensation calibrate
+CROSSING_BENCHES := trim startup bias_loop comparator_mode compensation compensation_ends calibrate
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
 crossings: $(CROSSING_LOGS)

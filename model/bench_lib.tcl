@@ -246,8 +246,9 @@ proc bench::model_sweep {params codes {extra {}}} {
   }
   set rows [dict create]
   foreach line [split $output \n] {
-    if {[regexp {^code (\d+) period_clk (\S+) period_model (\S+) share (\S+)$} $line -> code clk model share]} {
-      dict set rows $code [list $clk $model $share]
+    if {[regexp {^code (\d+) period_clk (\S+) period_model (\S+) share (\S+) share_formula (\S+)$} $line \
+          -> code clk model share formula]} {
+      dict set rows $code [list $clk $model $share $formula]
     }
   }
   foreach code $codes {

@@ -8,7 +8,9 @@
 // load(), which also sets temp_c and vdd_v to the file's corner, and are
 // interpolated over temperature and supply. period(), frequency()
 // and compensation_share() give the settled values at the present code and
-// period_at(code) at any code, in closed form.
+// period_at(code) at any code, in closed form. The compensation share that
+// the benches report is measured on the events instead, because the closed
+// form leaves out the release that waits for the other side's ramp start.
 module fogtick_osc (
   input  logic       lp,
   input  logic [6:0] trim,
@@ -45,7 +47,7 @@ module fogtick_osc (
   localparam real TIMER_RESET = 2.0;
 
   // Parameter table, by index
-  localparam int NPARAM = 34;
+  localparam int NPARAM = 36;
   localparam int P_CORNER_TEMP = 0, P_CORNER_VDD = 1, P_C_RAMP = 2, P_C_HOLD = 3;
   localparam int P_RAMP_RESIDUE = 4, P_HOLD_STEP = 5, P_R_FIXED = 6, P_R_SEG0 = 7;
   localparam int P_VREF_REF = 14, P_VREF_SLOPE = 15, P_THR_RATIO = 16, P_THR_RATIO_SLOPE = 17;
@@ -54,6 +56,7 @@ module fogtick_osc (
   localparam int P_RISE_CLOCK_LP = 26, P_RISE_COMP_LP = 27, P_FALL_CLOCK_LP = 28;
   localparam int P_FALL_COMP_LP = 29, P_TIMER = 30;
   localparam int P_C_RAMP_SCALE = 31, P_RESIDUE_SHIFT = 32, P_HOLD_STEP_SHIFT = 33;
+  localparam int P_PRE_KICK = 34, P_DIS_KICK = 35;
   localparam int FIRST_TEMP = 6, FIRST_BOTH = 14;
 
   string param_name[NPARAM] = '{
@@ -62,7 +65,7 @@ module fogtick_osc (
     "vref_ref", "vref_slope", "thr_ratio", "thr_ratio_slope", "kramp", "kramp_slope",
     "kdis", "kpre", "rise_clock", "rise_comp", "fall_clock", "fall_comp",
     "rise_clock_lp", "rise_comp_lp", "fall_clock_lp", "fall_comp_lp", "timer",
-    "c_ramp_scale", "ramp_residue_shift", "hold_step_shift"};
+    "c_ramp_scale", "ramp_residue_shift", "hold_step_shift", "pre_kick", "dis_kick"};
   string temp_suffix[3] = '{"t0", "t27", "t70"};
   string vdd_suffix[3]  = '{"v1p4", "v1p8", "v1p95"};
   real   temp_point[3]  = '{0.0, 27.0, 70.0};
@@ -77,7 +80,7 @@ module fogtick_osc (
   // Operating point
   real r_total, i_ref, v_ref, v_thr, i_ramp, i_dis, i_pre;
   real t_rise_clock, t_rise_comp, t_fall_clock, t_fall_comp, t_timer;
-  real c_ramp, c_hold, ramp_residue, hold_step;
+  real c_ramp, c_hold, ramp_residue, hold_step, pre_kick, dis_kick;
 
   // Side state
   real ramp_v[2], hold_v[2], last_t;
@@ -241,6 +244,8 @@ module fogtick_osc (
     c_hold  = value_plain[P_C_HOLD];
     ramp_residue = value_plain[P_RAMP_RESIDUE] + at_conditions(P_RESIDUE_SHIFT);
     hold_step    = value_plain[P_HOLD_STEP] + at_conditions(P_HOLD_STEP_SHIFT);
+    pre_kick     = at_conditions(P_PRE_KICK);
+    dis_kick     = at_conditions(P_DIS_KICK);
     t_rise_clock = delay_at(lp ? P_RISE_CLOCK_LP : P_RISE_CLOCK, i_ref);
     t_rise_comp  = delay_at(lp ? P_RISE_COMP_LP : P_RISE_COMP, i_ref);
     t_fall_clock = delay_at(lp ? P_FALL_CLOCK_LP : P_FALL_CLOCK, i_ref);
@@ -272,16 +277,20 @@ module fogtick_osc (
     return 1.0 / period();
   endfunction
 
-  // Share of the half period that one compensation takes from the ramp end to
-  // the hold: the precharge from V_comp, the overshoot of the fall delay and
-  // the timer at four times the discharge slope, its discharge and the rise.
+  // Share of the half period that one compensation takes from the start of
+  // its precharge to the hold: the precharge from V_comp, the overshoot of the
+  // fall delay and the timer at four times the discharge slope, its discharge
+  // and the rise. The wait for the other comparator's fall that releases the
+  // side is left out, because a testbench that needs it adds t_fall_clock.
   function automatic real compensation_share_at(logic [6:0] code);
-    real v_comp, over, t_comp;
+    real v_comp, t_climb, t_over, top, t_comp;
     operating_point_at(code);
-    v_comp = v_thr - i_dis / c_hold * t_rise_comp + hold_step;
-    over   = i_pre / c_hold * (t_fall_comp + t_timer);
-    t_comp = (v_thr - v_comp) * c_hold / i_pre + (t_fall_comp + t_timer) + over * c_hold / i_dis
-           + t_rise_comp;
+    v_comp  = v_thr - i_dis / c_hold * t_rise_comp + hold_step;
+    t_climb = (v_thr - v_comp - pre_kick) * c_hold / i_pre;
+    if (t_climb < 0.0) t_climb = 0.0;
+    t_over  = t_fall_comp + t_timer;
+    top     = v_comp + pre_kick + i_pre / c_hold * (t_climb + t_over) + dis_kick;
+    t_comp  = t_climb + t_over + (top - v_thr) * c_hold / i_dis + t_rise_comp;
     return t_comp / (period_at(code) / 2.0);
   endfunction
 
@@ -397,6 +406,14 @@ module fogtick_osc (
   // The held value steps by the channel charge of the opening discharge switch
   always @(negedge dis1) if (loaded) begin update(); hold_v[0] += hold_step; update(); end
   always @(negedge dis2) if (loaded) begin update(); hold_v[1] += hold_step; update(); end
+
+  // The hold also steps when its precharge source or its discharge sink is
+  // switched on. Both steps are fitted on the core, because the comparator
+  // run's precharge starts from a cleared hold.
+  always @(posedge pre1) if (loaded) begin update(); hold_v[0] += pre_kick; update(); end
+  always @(posedge pre2) if (loaded) begin update(); hold_v[1] += pre_kick; update(); end
+  always @(posedge dis1) if (loaded) begin update(); hold_v[0] += dis_kick; update(); end
+  always @(posedge dis2) if (loaded) begin update(); hold_v[1] += dis_kick; update(); end
 
   real seen_temp = 27.0, seen_vdd = 1.8;
   always #(1000.0) if (loaded && (temp_c != seen_temp || vdd_v != seen_vdd)) begin

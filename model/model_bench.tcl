@@ -102,11 +102,21 @@ set vhigh [expr {0.9 * $vthr_mid}]
 
 proc us {t} { return [format %.4fu [expr {$t * 1e6}]] }
 
-proc slope_run {name code temp vdd vlow vhigh pre2 dis2 chg2_on pre1_off windows} {
+proc slope_run {name code temp vdd vlow vhigh pre2 dis2 chg2_on pre1_off windows {t_pre 0}} {
+  set steps ""
+  if {$t_pre > 0} {
+    set steps [join [list \
+      "meas tran chg1_s when v(chg1)=\$&mid rise=1 td=89u" \
+      "meas tran release_s when v(c1)=\$&mid fall=1 td=89u" \
+      "meas tran pre_from find v(xcore.cn2) at=89.95u" \
+      "meas tran pre_to find v(xcore.cn2) at=[us [expr {$t_pre - 5e-9}]]" \
+      "meas tran dis_after find v(xcore.cn2) at=[us [expr {$t_pre + 1e-6}]]"] \n]
+  }
   set values [bench::spice [bench::deck slope.sp $name.sp [list TEMP $temp VDD $vdd CODE $code \
     VLOW $vlow VHIGH [format %.4f $vhigh] TSTOP 142u PRE2_PWL $pre2 DIS2_PWL $dis2 CHG2_ON $chg2_on \
-    PRE1_OFF $pre1_off MARKS [bench::marks $windows 10e-9]]]]
+    PRE1_OFF $pre1_off MARKS [bench::marks $windows 10e-9] STEP_MEASURES $steps]]]
   bench::need $values {start_s low_s high_s hold_a hold_b off_s hold_after cross_s clock_s} $name.sp
+  if {$t_pre > 0} { bench::need $values {chg1_s release_s pre_from pre_to dis_after} $name.sp }
   set slope [expr {($vhigh - $vlow) / ([dict get $values high_s] - [dict get $values low_s])}]
   set hold_slope [expr {([dict get $values hold_a] - [dict get $values hold_b]) / 9e-6}]
   if {$slope <= 0 || $hold_slope <= 0} { bench::fail "$name.sp: ramp or hold slope is not positive" }
@@ -114,7 +124,7 @@ proc slope_run {name code temp vdd vlow vhigh pre2 dis2 chg2_on pre1_off windows
   set step [expr {[dict get $values hold_after] - ([dict get $values hold_b] \
     - $hold_slope * ([dict get $values off_s] - 139e-6))}]
   set clock [expr {[dict get $values clock_s] - [dict get $values cross_s]}]
-  return [list $slope $hold_slope $residue $step $clock [dict get $values hold1]]
+  return [list $slope $hold_slope $residue $step $clock [dict get $values hold1] $values]
 }
 
 # A first ramp with side 2 idle sets the slope of the comparator runs. Side
@@ -166,15 +176,18 @@ foreach condition $conditions {
 # operation: the precharge and discharge switch the mirror's large outputs,
 # which moves V_ref and with it the ramp current for several microseconds.
 # Side 2's own ramp ends just past V_comp, as it does before a handover. The
-# clock-mode rise of side 1 is taken here too, on the core's own ramp and hold
-# nodes, and replaces the comparator run's figure at full bias, because the
+# clock-mode rise and fall of side 1 are taken here too, on the core's own ramp
+# and hold nodes, and replace the comparator run's figures, because the
 # comparator in the core is slower than behind the comparator run's sources.
+# The lp-high fall keeps the comparator run's ratio to the full-bias one.
 set c_hold [expr {$idis_mid / $hold_slope}]
 # Side 1's hold ended tens of mV above I_pre * t / C_hold in the idle run, so
 # that offset comes off the precharge length
 set pre1_offset [expr {$hold_idle - $ipre_mid * ($pre1_idle - 56e-6) / $c_hold}]
 set fits [dict create]
 set clock_rise [dict create]
+set clock_fall [dict create]
+set kicks [dict create]
 dict for {key point} $unique {
   lassign $point t v
   set values_bias [dict get $bias $key]
@@ -202,12 +215,25 @@ dict for {key point} $unique {
   set cross [expr {90e-6 + ($vcomp - $residue_idle) / $slope_here}]
   set windows [list {89.9e-6 93e-6} [list [expr {$cross - 1e-6}] [expr {$cross + 1.2e-6}]]]
   lassign [slope_run slope_$key $code_mid $t $v $vlow $vcomp $pre2 $dis2 [us $chg2_on] [us $pre1_off] \
-    $windows] \
-    slope_fit hold_slope_fit residue step clock -
+    $windows $t_pre] \
+    slope_fit hold_slope_fit residue step clock - values
   if {$clock <= 0} { bench::fail "slope_$key.sp: the clock-mode rise is not positive" }
   dict set fits $key [dict create c_ramp [expr {$iramp_here / $slope_fit}] ramp_residue $residue \
     hold_step $step c_hold [expr {$idis_here / $hold_slope_fit}]]
   dict set clock_rise $key [expr {$clock / $scale}]
+
+  # Side 1's comparator has rested high since its hold, as the other side's
+  # has when its ramp start releases a side for precharge
+  set release [expr {[dict get $values release_s] - [dict get $values chg1_s]}]
+  if {$release <= 0} { bench::fail "slope_$key.sp: the clock-mode fall is not positive" }
+  dict set clock_fall $key [expr {$release / $scale}]
+
+  # Hold steps at the precharge and discharge starts, beyond the model's slopes
+  set pre_slope [expr {$hold_slope_fit * $ipre_here / $idis_here}]
+  set pre_to [dict get $values pre_to]
+  set pre_kick [expr {$pre_to - [dict get $values pre_from] - $pre_slope * ($t_pre - 5e-9 - 90e-6)}]
+  set dis_kick [expr {[dict get $values dis_after] + $hold_slope_fit * 1e-6 - $pre_to - $pre_slope * 5e-9}]
+  dict set kicks $key [list $pre_kick $dis_kick]
 }
 set corner_fit [dict get $fits $key_c]
 foreach name {c_ramp c_hold ramp_residue hold_step} { dict set params $name [dict get $corner_fit $name] }
@@ -215,7 +241,15 @@ set by_suffix [dict create]
 foreach condition $conditions {
   lassign $condition t v suffix
   dict set by_suffix $suffix [dict get $fits "[label $t]_[label $v]"]
-  dict set params rise_clock.$suffix [dict get $clock_rise "[label $t]_[label $v]"]
+  set key "[label $t]_[label $v]"
+  dict set params rise_clock.$suffix [dict get $clock_rise $key]
+  set stored [dict get $delays $key]
+  set fall [dict get $clock_fall $key]
+  dict set params fall_clock.$suffix $fall
+  dict set params fall_clock_lp.$suffix [expr {$fall * [dict get $stored fall_clock_lp] / [dict get $stored fall_clock]}]
+  lassign [dict get $kicks $key] pre_kick dis_kick
+  dict set params pre_kick.$suffix $pre_kick
+  dict set params dis_kick.$suffix $dis_kick
 }
 foreach {name value} [bench::relative_terms $by_suffix $corner_fit] { dict set params $name $value }
 
@@ -225,16 +259,19 @@ set path [file join $dir model_$corner.params]
 bench::write_params $path "Fitted by the model bench (tclsh model/model_bench.tcl under signoff sim, bench model, corner $corner) in $run" $params
 foreach {name value} $params { show "fit_[string map {. _} $name]" $value }
 
-# Every code through the RTL around the model, at the corner
+# Every code through the RTL around the model, at the corner, and the codes
+# that the share is reported at with lp high
 set all {}
 for {set code 0} {$code < 128} {incr code} { lappend all $code }
 set rows [bench::model_sweep $path $all [list +temp=$temp_c +vdd=$vdd_c]]
+set codes_lp [lsort -integer -unique [concat 0 127 $codes_whole]]
+set rows_lp [bench::model_sweep $path $codes_lp [list +temp=$temp_c +vdd=$vdd_c +lp=1]]
 set handle [open [file join $dir model_sweep.csv] w]
-puts $handle "code,period_clk_s,period_formula_s,frequency_hz,compensation_share"
+puts $handle "code,period_clk_s,period_formula_s,frequency_hz,compensation_share,compensation_share_formula"
 set worst_formula 0.0
 foreach code $all {
-  lassign [dict get $rows $code] clk formula share
-  puts $handle "$code,$clk,$formula,[expr {1.0 / $clk}],$share"
+  lassign [dict get $rows $code] clk formula share share_formula
+  puts $handle "$code,$clk,$formula,[expr {1.0 / $clk}],$share,$share_formula"
   set gap [expr {abs($clk - $formula) / $formula * 100}]
   if {$gap > $worst_formula} { set worst_formula $gap }
 }
@@ -242,30 +279,58 @@ close $handle
 show event_vs_formula_max_pct $worst_formula
 show comp_share_code0_pct [expr {100 * [lindex [dict get $rows 0] 2]}]
 show comp_share_code127_pct [expr {100 * [lindex [dict get $rows 127] 2]}]
+show comp_share_lp_code0_pct [expr {100 * [lindex [dict get $rows_lp 0] 2]}]
+show comp_share_lp_code127_pct [expr {100 * [lindex [dict get $rows_lp 127] 2]}]
 
 # Whole circuit on transistors at fixed codes, two periods after two settling
-# ones: the period still moves by 0.1 % from the second to the third
+# ones: the period still moves by 0.1 % from the second to the third. The
+# compensation share is taken in the third period. The run with lp high at the
+# middle code gives the share alone, in the second period, to save two periods.
+proc whole_run {template name code lp tstop figures} {
+  global temp_c
+  set values [bench::spice [bench::deck $template $name.sp \
+    [list TEMP $temp_c CODE $code LP $lp TSTOP [format %.1fu [expr {$tstop * 1e6}]]]]]
+  bench::need $values [concat $figures {ramp_end hold other_end}] $name.sp
+  set share [expr {([dict get $values hold] - [dict get $values ramp_end])
+    / ([dict get $values other_end] - [dict get $values ramp_end]) * 100}]
+  if {$share <= 0} { bench::fail "$name.sp: no compensation share" }
+  return [list $values $share]
+}
+
 set worst 0.0
 set worst_signed 0.0
+set worst_share 0.0
 set points [open [file join $dir transistor_points.csv] w]
-puts $points "code,f_transistor_hz,f_model_hz"
+puts $points "code,f_transistor_hz,f_model_hz,share_transistor_pct,share_model_pct"
 foreach code $codes_whole {
   set period_model [lindex [dict get $rows $code] 0]
-  set tstop [expr {55e-6 + 5.7 * $period_model}]
-  set values [bench::spice [bench::deck whole.sp whole_$code.sp \
-    [list TEMP $temp_c CODE $code TSTOP [format %.1fu [expr {$tstop * 1e6}]]]]]
-  bench::need $values {edge_1 edge_2 edge_3 edge_4 edge_5} whole_$code.sp
+  lassign [whole_run whole.sp whole_$code $code 0 [expr {55e-6 + 5.7 * $period_model}] \
+    {edge_1 edge_2 edge_3 edge_4 edge_5}] values share
   set period [expr {([dict get $values edge_5] - [dict get $values edge_3]) / 2.0}]
   if {$period <= 0} { bench::fail "whole_$code.sp: no clock period" }
   set f_transistor [expr {1.0 / $period}]
   set f_model [expr {1.0 / $period_model}]
   set error [expr {($f_model - $f_transistor) / $f_transistor * 100}]
+  set share_model [expr {100 * [lindex [dict get $rows $code] 2]}]
   show f_model_code${code}_hz $f_model
   show f_transistor_code${code}_hz $f_transistor
   show error_code${code}_pct $error
-  puts $points "$code,$f_transistor,$f_model"
+  show comp_share_model_code${code}_pct $share_model
+  show comp_share_transistor_code${code}_pct $share
+  puts $points "$code,$f_transistor,$f_model,$share,$share_model"
   if {abs($error) > $worst} { set worst [expr {abs($error)}]; set worst_signed $error }
+  set worst_share [expr {max($worst_share, abs($share_model - $share))}]
 }
 close $points
+
+set period_model [lindex [dict get $rows_lp $code_mid] 0]
+lassign [whole_run whole_share.sp whole_lp_$code_mid $code_mid 1 [expr {55e-6 + 4.1 * $period_model}] \
+  edge_2] values share
+set share_model [expr {100 * [lindex [dict get $rows_lp $code_mid] 2]}]
+show comp_share_lp_model_code${code_mid}_pct $share_model
+show comp_share_lp_transistor_code${code_mid}_pct $share
+set worst_share [expr {max($worst_share, abs($share_model - $share))}]
+
 show worst_signed_error_pct $worst_signed
 show max_error_pct $worst
+show comp_share_max_gap_pts $worst_share

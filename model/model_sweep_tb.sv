@@ -33,6 +33,7 @@ module model_sweep_tb;
   real   edge_time[12];
   int    edge_count;
   real   temp, vdd, started, measured;
+  real   ramp_end, hold, other_end, share;
   int    code, position, lp_on;
 
   always @(posedge clk_out) begin
@@ -43,6 +44,27 @@ module model_sweep_tb;
   // a stopped clock ends the run
   always #1000 if (rst_n && edge_count < 12 && $realtime - started > 3.0e6)
     $fatal(1, "clk_out stopped at code %0d", code);
+
+  // Compensation share of a settled half period, measured as on the
+  // transistors: from side 1's ramp end (chg1 falling) to its hold (dis1
+  // falling), over the time to side 2's ramp end (chg2 falling).
+  task automatic measure_share();
+    hold = -1.0;
+    other_end = -1.0;
+    fork
+      begin
+        @(negedge chg1) ramp_end = $realtime;
+        fork
+          @(negedge dis1) hold = $realtime;
+          @(negedge chg2) other_end = $realtime;
+        join
+      end
+      #(4.0 * measured * 1e9);
+    join_any
+    disable fork;
+    if (hold < 0.0 || other_end < 0.0) $fatal(1, "no hold or ramp end of side 2 at code %0d", code);
+    share = (hold - ramp_end) / (other_end - ramp_end);
+  endtask
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=");
@@ -69,8 +91,9 @@ module model_sweep_tb;
       started = $realtime;
       wait (edge_count >= 12);
       measured = (edge_time[11] - edge_time[3]) / 8.0 * 1e-9;
-      $display("code %0d period_clk %.9e period_model %.9e share %.6f", code, measured,
-               u_osc.period(), u_osc.compensation_share());
+      measure_share();
+      $display("code %0d period_clk %.9e period_model %.9e share %.6f share_formula %.6f", code,
+               measured, u_osc.period(), share, u_osc.compensation_share());
     end
     $finish;
   end

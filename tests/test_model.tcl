@@ -73,6 +73,27 @@ foreach corner {tt ss_cold ff_hot} {
   }
 }
 
+# Compensation share from the events of the sweep testbench and from the
+# closed form, which starts at the release, one clock-mode fall after the ramp end
+set sources [concat [list $root/model/fogtick_osc.sv] [lsort [glob $root/rtl/fogtick_ctrl*.sv]] \
+  [list $root/model/model_sweep_tb.sv]]
+if {[catch {exec iverilog -g2012 -o $build/sweep.vvp {*}$sources} message]} {
+  check "sweep compile" 0 $message
+} else {
+  set status [catch {exec vvp -n $build/sweep.vvp +params=$root/tests/cases/model_known_kicks.params \
+    +codes=0,64} output]
+  foreach code {0 64} {
+    set name "hold steps at code $code"
+    if {$status == 0 && [regexp "code $code period_clk \\S+ period_model \\S+ share (\\S+) share_formula (\\S+)" \
+          $output -> share formula]} {
+      check $name [expr {abs($share - 5.86 / 13.5) < 1e-5 && abs($formula - 5.71 / 13.5) < 1e-5}] \
+        "share $share from events, $formula in closed form"
+    } else {
+      check $name 0 "no share: [string range $output 0 200]"
+    }
+  }
+}
+
 # Bad parameter files must stop the run
 foreach {name file} {garbled model_garbled.params missing model_missing.params
                      unknown model_unknown.params absent model_absent.params

@@ -85,7 +85,7 @@ xlr ref_clk 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 option temp = @TEMP@
-save xcore.ramp1 xcore.cn1 xcore.cn2 xcore.chg1_i xcore.dis2_i xcore.rt c1
+save xcore.ramp1 xcore.cn1 xcore.cn2 xcore.chg1_i xcore.dis2_i xcore.rt c1 chg1
 tran 20n @TSTOP@ 0 50n
 let mid = @VDD@ / 2
 meas tran start_s when v(xcore.chg1_i)=$&mid rise=1
@@ -99,5 +99,9 @@ meas tran vrt_ramp avg v(xcore.rt) from=90u to=105u
 meas tran hold1 find v(xcore.cn1) at=89u
 meas tran cross_s when v(xcore.ramp1)=$&hold1 rise=1 td=90u
 meas tran clock_s when v(c1)=$&mid rise=1 td=$&cross_s
+* In the runs at each condition: side 1's clock-mode fall at its ramp start,
+* after resting high, and side 2's hold around the starts of its precharge and
+* discharge. The first run leaves them out, because its side 1 rests low.
+@STEP_MEASURES@
 .endc
 .end

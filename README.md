@@ -86,10 +86,10 @@ The other targets gate nothing and record what they find:
 
 | Command | What it does |
 |---|---|
-| `make review` | the design-review benches (trim, comparator_mode, bias_dc, reset_holds, resistor_tc, jitter, supply_core, supply_steps) at tt, ss_cold and ff_hot |
+| `make review` | the design-review benches (trim, comparator_mode, compensation_ends, bias_dc, reset_holds, resistor_tc, jitter, supply_core, supply_steps) at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench and calibrate at the four crossings of signoff/crossings/fogtick.toml (best with -j4) |
-| `make model-sweep` | every code over 1.4 to 1.95 V and 0 to 70 C at the three corners with the real-number model, and the datasheet's model curves |
-| `make datasheet-plots` | the datasheet's curves of frequency against temperature and supply, start-up and supply current, from transistor simulations |
+| `make model-sweep` | every code over 1.4 to 1.95 V and 0 to 70 C at the three corners with the real-number model, and the datasheet's model curves (gnuplot) |
+| `make datasheet-plots` | the datasheet's curves of frequency against temperature and supply, start-up and supply current, from transistor simulations (gnuplot, about 50 minutes) |
 | `make supply-tight` | the supply bench at tighter step control, for comparison (about 90 minutes) |
 | `make layout` | the four drawn leaves into build/layout with Magic (`make test` does it too) |
 | `make plots`, `make layout-plot` | the waveform figure (gnuplot with pngcairo, Debian's gnuplot-nox) and the layout figures (the klayout module of $PYTHON_EXE) |
