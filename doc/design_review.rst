@@ -195,3 +195,51 @@ The cases R18 to R24 came from that round.
      - The resistor of res_high_po and res_generic_po cannot cancel its own first-order drift in this kit, and the README said nothing of that.
      - The datasheet states it, with each material's coefficients at the three corners from benches/review/resistor_tc.sp, and says how V_thr/V_ref takes the cancellation.
      - resistor_tc at tt, ss_cold and ff_hot (schematic): res_high_po +507 ppm/K and +1.22 ppm/K², res_generic_po +892 ppm/K and +0.84 ppm/K², the same at all three corners. Drift row at three corners and in the mismatch run.
+
+
+Fourth review
+-------------
+
+The sign-off was run again on a clean clone of commit 96a2782 on another machine of the same kind, and the plan was read again with the pending list.
+The cases R25 to R32 came from that round. R29 (the model's temperature and supply terms) and R31 (the drawn bias) belong to later steps of the plan and are not built yet.
+Unless a row says otherwise, its results are from the schematic of the bias and trim resistor with the four drawn leaves extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it showed
+   * - R25
+     - high
+     - On the other machine calibrate ran past its 40-minute time-out at all three corners and the sign-off failed after 53 minutes. The d_cosim decks ran 2.4 to 2.95 times slower there than where the README's CI time was measured.
+     - Every bench's time-out is at least three times its longest run measured here, the lock lists the supply row first, so the supply bench starts first, and every deck keeps the plain step settings unless a change agreed with them.
+     - CI run of commit 60ded39 on a fresh clone with an empty HOME: SIGNOFF PASS on all five configurations in 90 min 25 s on 8 cores, with 520.6 minutes of bench runs (calibrate 75.7 to 79.8 minutes at each corner, supply 52.6). The time-outs were then raised to at least three times those runs (calibrate 240, supply 160, model 65, drift 32 minutes). Step settings, solver, idle-source and window changes were compared with plain and tighter runs at tt (doc/design_notes.md). KLU with xtrtol 2, xtrtol 2 or 3 alone, device bypass, an idle reference without breakpoints and shorter measurement windows each moved a figure beyond the spread of the plain runs, and none gained more than about 1.2 times, so the bench-time budget stays a listed miss (ci_budget:bench_time).
+   * - R26
+     - high
+     - `make sim` stopped on a fresh clone because it did not build the layouts it simulates, and where it ran it printed nothing for up to 50 minutes.
+     - sim, review, plots and datasheet-plots depend on the layouts. calibrate pauses every 0.5 ms to print the simulated time and the trim code, and scripts/sim.tcl shows those lines and ends with the code, the error and the calibration time.
+     - `make sim` on a fresh clone of commit 60ded39 with an empty HOME, beside a CI run: it built the logic and the four layouts, printed the simulated time and the trim code every 0.5 ms, and ended after 80 minutes with code 47, an error of +0.039 % and a calibration time of 4.577 ms. The progress lines came 6 to 11 minutes apart rather than once a minute, which is listed (sim:progress).
+   * - R27
+     - medium
+     - Since the R21 repair a side's precharge waits for the other comparator to fall, and the compensation took 86.9 % of the half period at ff_hot with lp set.
+     - The release at a side's own ramp end was tried three times (doc/design_notes.md). At the logic view's step settings two versions stopped the kit-cell clock through ngspice's step control, and at trtol 1 and chgtol 1e-17 the first version followed the RTL but took twice the supply bench's time, so the present release stays. The timer sinks went from five to ten fingers of the V_thr diode's unit instead, which halves the timer. The compensation bench is binding, with rows of our own at 75 % (compensation_share, compensation_share_lp).
+     - compensation rows in the CI run of commit 60ded39: 36.5, 28.5 and 46.8 % at tt, ss_cold and ff_hot with full bias and 53.7, 41.7 and 66.3 % with lp set (limit 75 %). Review bench compensation_ends at codes 0 and 127: at most 66.5 % (ff_hot, code 127, lp set). halfbias at tt −0.029 % and at ss_cold −0.023 %, line at tt 0.439 %/V, supply at tt 1.009 uA with the clock running (runs with the ten-finger sinks before commit 07465a2, doc/design_notes.md).
+   * - R28
+     - low
+     - The crossings were recorded on the logic before the R21 repair.
+     - The crossings were rerun on the present logic and drawn leaves, and again after the timer change for every bench but calibrate.
+     - doc/crossings.md. Every block works at every crossing. The largest compensation share is 56.7 % (ff_hot_rc_high, code 127, lp set) against 74.2 % with the five-finger sinks. calibrate at the crossings is from commit 1cf8d52 and is listed (crossings:calibrate).
+   * - R30
+     - low
+     - `make model-sweep` and `make datasheet-plots` had never run as whole targets.
+     - Both ran whole, and the plot targets name gnuplot, which they need.
+     - `make model-sweep` first stopped at its plot step because gnuplot was not installed, and passed once Debian's gnuplot-nox was. On commit 4423066 it ran whole in 15 s and redrew the model's curve against code. `make datasheet-plots` ran whole on commit c8aa0b2 in 49.5 minutes and every step passed. Its rerun on the ten-finger circuit drew the drift, line and start-up curves of the datasheet and was ended during its supply bench to leave the cores to CI, so the supply-current curve is from the first run.
+   * - R32
+     - medium
+     - The model bench's compensation share came from a closed form that started at the ramp end and left out the release, about 10 points of the half period below the transistors' at ff_hot.
+     - The share comes from the RTL's events around the model with lp low and high, the release delay and two hold steps are fitted from the slope runs, and the whole-circuit runs measure the transistors' share beside it.
+     - model bench runs on the circuit of commit c8aa0b2 (five-finger timer sinks), lp low, model against transistors at codes 0 and 127: 47.6 and 52.2 % against 49.8 and 50.4 % at tt, 32.2 and 34.8 % against 38.9 and 37.3 % at ss_cold, 63.1 and 71.7 % against 68.4 and 69.9 % at ff_hot; at code 64 with lp set 65.6 against 66.3 %, 44.0 against 51.6 % and 89.2 against 89.7 %. They agree within 3 points at tt only (largest gaps 2.2, 7.7 and 5.3 points), because the model scales every delay as 1/I_ref while the transistors' delays shrink less at high current, and the gap is listed (model_share:gap). In the CI run of commit 60ded39, with the ten-finger sinks, the largest gaps were 4.95, 4.10 and 9.46 points at tt, ss_cold and ff_hot, the model reading high at the upper codes (57.1 against 47.6 % at ff_hot and code 127, lp low), while its frequency stayed within 0.111, 0.246 and 0.386 % of the transistors' (limit 1 %).

@@ -4,7 +4,7 @@ Fogtick is a 32.768 kHz RC wake-up timer for SKY130 that needs no crystal. At ev
 
     T = 2 · (C_ramp / k_ramp) · R(code, T) · V_thr / V_ref
 
-The IP is one supply domain of 1.4 to 1.95 V and takes about 0.96 uA at 1.8 V.
+The IP is one supply domain of 1.4 to 1.95 V and takes about 1.01 uA at 1.8 V (supply bench at tt in the CI run of commit 60ded39).
 
 ## Using the timer
 
@@ -42,22 +42,22 @@ lp halves the comparators' bias current. The period moves by less than 0.5 % whe
 The table is written by scripts/results_table.tcl from the values of one sign-off run, which it names. The three corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.4 V, 0 C) and ff_hot (ff devices, low R and C, 1.95 V, 70 C). The Netlist column says what the run simulated. In every whole-circuit bench the comparators, samplers, ramp switches and capacitor array are the extracted layout and the bias and trim resistor are the schematic, and the sign-off labels such a figure "schematic".
 
 <!-- results table: written by scripts/results_table.tcl -->
-Figures from the signoff run inside .ci/run on a fresh clone of commit 8677503 with an empty HOME (2026-12-24, 41 min 53 s on 8 cores, verdict SIGNOFF PASS).
+Figures from the signoff run inside .ci/run on a fresh clone of commit 60ded39 with an empty HOME (2026-12-24, 90 min 25 s on 8 cores, verdict SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| cal_accuracy_typ | ±1.0 % | 0.0064 |  |  | schematic |
-| cal_accuracy | ±1.0 % | 0.0064 | 0.1968 | 0.1874 | schematic |
-| cal_time | at most 6.0 ms | 4.5844 | 4.8743 | 4.5768 | schematic |
-| drift | ±1.5 % | 0.1 | 0.1433 | 0.1193 | schematic |
-| drift_mismatch | ±1.5 % | -0.0108 to 0.2206 (10 samples) |  |  | schematic |
-| drift_stretch (stretch) | ±0.75 % | 0.1 | 0.1433 | 0.1193 | schematic |
-| line_sensitivity | at most 1.5 %/V | 0.46 |  |  | schematic |
-| comparator_bias | ±0.5 % | -0.0088 |  |  | schematic |
-| supply_current | at most 1.8 uA | 0.962664 |  |  | schematic |
-| bias_startup | at most 200 us | 34.784711327 | 41.878297109 | 31.85 | schematic |
-| bias_stability | at least 45 deg | 71.778095454 | 72.502850932 | 71.641879942 | schematic |
-| model_agreement | at most 1.0 % | 0.128174 | 0.123222 | 0.277758 | schematic |
+| supply_current | at most 1.8 uA | 1.00878 |  |  | schematic |
+| cal_accuracy_typ | ±1.0 % | 0.0388 |  |  | schematic |
+| cal_accuracy | ±1.0 % | 0.0388 | 0.334 | -0.1886 | schematic |
+| cal_time | at most 6.0 ms | 4.5768 | 4.8676 | 4.571 | schematic |
+| drift | ±1.5 % | 0.1093 | 0.072 | 0.1834 | schematic |
+| drift_mismatch | ±1.5 % | -0.0385 to 0.1525 (10 samples) |  |  | schematic |
+| drift_stretch (stretch) | ±0.75 % | 0.1093 | 0.072 | 0.1834 | schematic |
+| line_sensitivity | at most 1.5 %/V | 0.4392 |  |  | schematic |
+| comparator_bias | ±0.5 % | -0.029 |  |  | schematic |
+| bias_startup | at most 200 us | 34.77031266 | 41.778025488 | 31.65 | schematic |
+| bias_stability | at least 45 deg | 72.022025629 | 202.61550337 | 71.770144503 | schematic |
+| model_agreement | at most 1.0 % | 0.111389 | 0.246471 | 0.386025 | schematic |
 | logic_bench | at most 0 | 0.0 |  |  | configured |
 | logic_reset | at most 0 | 0.0 |  |  | configured |
 | flow_routing | at most 0 | 0.0 |  |  | configured |
@@ -107,13 +107,13 @@ Over a wake-up interval of N periods the white part of this grows as the square 
 
 ![Frequency against trim code](plots/model_freq_code.png)
 
-Frequency against trim code at the three corners, from the real-number model (lines, every code) and from whole-circuit transistor runs at codes 0, 32, 64, 96 and 127 (points). The model lines are drawn by `make model-sweep` from the parameter files that the model bench fitted (tests/cases/model_*.params, each naming its run), and the transistor points come from the same model bench runs. In the CI run of commit 8677503 the model bench put the model within 0.13 %, 0.12 % and 0.28 % of the transistors at tt, ss_cold and ff_hot.
+Frequency against trim code at the three corners, from the real-number model (lines, every code) and from whole-circuit transistor runs at codes 0, 32, 64, 96 and 127 (points). The model lines are drawn by `make model-sweep`, run whole on commit 4423066 in 15 s, from the parameter files that the model bench fitted (tests/cases/model_*.params, each naming its run on the circuit of commit c8aa0b2, with five-finger timer sinks), and the transistor points come from the same model bench runs, which put the model within 0.13 %, 0.12 % and 0.28 % of the transistors at tt, ss_cold and ff_hot.
 
 ![Frequency against temperature](plots/freq_temp.png)
 
 ![Frequency against supply](plots/freq_supply.png)
 
-Frequency change at the fixed code 54 against temperature at the three corners (each at its own supply) and against supply at tt, from the drift and line benches on transistors (whole circuit, extracted leaves, schematic bias and trim), in the CI run of commit 8677503, drawn by scripts/plot_drift.gp from the runs' logs (`make datasheet-plots` reruns them).
+Frequency change at the fixed code 54 against temperature at the three corners (each at its own supply) and against supply at tt, from the drift and line benches on transistors (whole circuit, extracted leaves, schematic bias and trim), run by `make datasheet-plots` in a working copy with the circuit of commit 07465a2 and drawn by scripts/plot_drift.gp from the runs' logs. Those runs gave a drift of 0.109, 0.072 and 0.183 % at tt, ss_cold and ff_hot and a line sensitivity of 0.439 %/V at tt.
 
 ![Calibrated frequency against temperature, model](plots/model_freq_temp.png)
 
@@ -123,11 +123,11 @@ The same over the whole ranges at each corner's calibrated code, from the real-n
 
 ![Bias start-up](plots/startup.png)
 
-The bias current after a 10 us supply ramp at the three corners, from benches/startup.sp (schematic bias and trim at code 54), in the CI run of commit 8677503.
+The bias current after a 10 us supply ramp at the three corners, from benches/startup.sp (schematic bias and trim at code 54), in the same `make datasheet-plots` run.
 
 ![Supply current](plots/supply_current.png)
 
-Supply current over one clock period at tt and code 54, with the control logic as kit cells on transistors beside the analog core (log scale). The baseline is the analog core and the logic's leakage, and the spikes are the logic's edges at the ramp ends, compensations and timers. From the supply bench in the CI run of commit 8677503, which averaged 0.963 uA over this period.
+Supply current over one clock period at tt and code 54, with the control logic as kit cells on transistors beside the analog core (log scale). The baseline is the analog core and the logic's leakage, and the spikes are the logic's edges at the ramp ends, compensations and timers. This curve is from the whole run of `make datasheet-plots` on commit c8aa0b2 (49.5 minutes, every step passed), whose plot was identical to the one drawn from the CI run of commit 8677503, which averaged 0.963 uA over this period. It predates the ten-finger timer sinks, which add about 45 nA. The target's rerun on the present circuit was ended during its supply bench to leave the cores to CI, so the supply curve was not redrawn.
 
 ## Layout
 

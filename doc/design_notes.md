@@ -158,3 +158,16 @@ Runs with `signoff sim` on the schematic bias and the four drawn leaves, code 54
 | 10 fingers | startup, tt | 34.8 us |
 
 Eight fingers left too little margin. The timer follows the sink current almost exactly (1.01, 0.66 and 0.53 us), so little of it is gate delay. The timer must still outlast the comparator's fall at ss_cold with lp set, which decides whether both crossings start from a saturated first stage. A debug copy of the ss_cold compensation deck with the comparator's nodes saved (not kept) showed the first stage within 6.3 mV of vdd when ext rises and within 1.1 mV when discharge starts, and the comparator output reaching vss about 40 ns before the 0.49 us timer ends. That is now the tightest margin of the compensation, so a shorter timer would have to be checked against it first. halfbias and line stay within their run-to-run spread. The two timer sinks are parked on vdd while ext is low, so they add about 45 nA to the supply current. The supply bench at tt gave 1.009 uA with them (limit 1.8 uA), and its clock ran.
+
+## The model's compensation started at the ramp end
+The model bench printed a compensation share of 55.3 and 62.9 % at ff_hot for codes 0 and 127 from a closed form that starts the compensation at the end of the side's own ramp, where the transistors gave 66.2 and 70.5 %. The share now comes from the events that the RTL drives around the model (chg1 falling, dis1 falling, chg2 falling, as in the compensation bench), with lp low and high. The slope runs also measure the comparator's fall at the other side's ramp start after it has rested high, which is the release that the logic waits for, and that figure replaces fall_clock. Whole-circuit runs with the hold saved showed two steps that the model left out: the hold jumps by 22 to 42 mV when the precharge source turns on and by about −15 to −18 mV when the discharge sink does. Both are fitted from side 2's hold in the same slope runs (pre_kick, dis_kick). The whole-circuit runs of the model bench measure the transistors' share too, and one more run per corner at code 64 with lp high gives it there.
+
+On the circuit of commit c8aa0b2 (five-finger timer sinks) the two agreed within 2.2 points at tt, but the model read up to 7.7 points low at ss_cold and 5.3 points low at ff_hot and code 0. The model scales every delay as 1/I_ref from its value at code 64, while the transistors' delays shrink less than that at high current. A whole-circuit run at ss_cold and code 0 gave a release of 0.23 us, a timer of 0.51 us and a hold 4.80 us after the ramp end, where the model gave 0.17, 0.40 and 3.97 us. A current exponent per delay, fitted from one more comparator run at code 0, should close the gap. It was not built, and the gap is listed (model_share:gap).
+
+A debug copy of the compensation bench made for this work, restarted with reset and alter for lp as the bench does, showed half periods of about 20 and 10 us at tt, so we checked the bench's own runs. With the ten-finger timer sinks its lp-high run measured a half period of 16.031 us at tt, 19.824 us at ss_cold and 12.538 us at ff_hot, against 16.034, 19.786 and 12.494 us in the full-bias run, so the bench's figures come from a regular clock.
+
+## The code-end compensation bench measured code 0 twice
+The first version of benches/review/compensation_ends.sp set code 127 with alter before its third run and only changed lp before the fourth. ngspice's reset undoes every alter, so the fourth run measured code 0 again and printed the same share for both codes at ff_hot. The deck now sets the code again after each reset.
+
+## The bias loop bench lost its loop at ss_cold
+In the CI run of commit 60ded39, the first with ten-finger timer sinks, the bias_loop bench at ss_cold printed a phase margin of 202.6 degrees. A copy of its deck printing the loop gain showed −108.7 dB at 10 Hz, where the five-finger circuit gives +66.2 dB and 72.5 degrees, so the two ac runs no longer see the working loop and the figure means nothing, although the row counts it as met. tt, ff_hot and the four crossings read 68.1 to 76.4 degrees, and the whole circuit starts and runs at ss_cold. Loading the timer sinks with a parked switch, as the sampler does, instead of the bench's PMOS diodes gave the same −108.7 dB. The cause is not found yet, and the case is listed (bias_loop:ss_cold).
