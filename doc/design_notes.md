@@ -170,4 +170,4 @@ A debug copy of the compensation bench made for this work, restarted with reset 
 The first version of benches/review/compensation_ends.sp set code 127 with alter before its third run and only changed lp before the fourth. ngspice's reset undoes every alter, so the fourth run measured code 0 again and printed the same share for both codes at ff_hot. The deck now sets the code again after each reset.
 
 ## The bias loop bench lost its loop at ss_cold
-In the CI run of commit 60ded39, the first with ten-finger timer sinks, the bias_loop bench at ss_cold printed a phase margin of 202.6 degrees. A copy of its deck printing the loop gain showed −108.7 dB at 10 Hz, where the five-finger circuit gives +66.2 dB and 72.5 degrees, so the two ac runs no longer see the working loop and the figure means nothing, although the row counts it as met. tt, ff_hot and the four crossings read 68.1 to 76.4 degrees, and the whole circuit starts and runs at ss_cold. Loading the timer sinks with a parked switch, as the sampler does, instead of the bench's PMOS diodes gave the same −108.7 dB. The cause is not found yet, and the case is listed (bias_loop:ss_cold).
+In the CI run of commit 60ded39, the first with ten-finger timer sinks, the bias_loop bench at ss_cold printed a phase margin of 202.6 degrees. A copy of its deck printing the loop gain showed −108.7 dB at 10 Hz, where the five-finger circuit gives +66.2 dB and 72.5 degrees, so the two ac runs no longer see the working loop and the figure means nothing, although the row counts it as met. tt, ff_hot and the four crossings read 68.1 to 76.4 degrees, and the whole circuit starts and runs at ss_cold. Loading the timer sinks with a parked switch, as the sampler does, instead of the bench's PMOS diodes gave the same −108.7 dB. The bench's operating point came out with ctl at 1.397 V, pg at 0.421 V, rt at 0.421 V and ncas at 0.891 V, against 1.026, 0.745, 0.533 and 0.631 V with five-finger sinks, so the op analysis from the bench's nodesets lands on another DC solution (V_thr is 0.495 V in both). Whether that state can also be reached from a supply ramp, or only from those nodesets, is not known yet, and the case is listed (bias_loop:ss_cold).
