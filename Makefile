@@ -69,7 +69,7 @@ supply-tight: all layout
 # that misses or fails is kept in its log and in the summary
 CROSSING_CONFIG  := signoff/crossings/fogtick.toml
 CROSSING_CORNERS := ss_cold_1v95 ff_hot_1v4 ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := trim startup bias_loop comparator_mode compensation compensation_ends calibrate
+CROSSING_BENCHES := trim startup startup_ramps bias_loop comparator_mode compensation compensation_ends calibrate
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
 crossings: $(CROSSING_LOGS)
