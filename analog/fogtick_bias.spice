@@ -169,17 +169,31 @@ xbp ncas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58
 xbnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Start-up
-* runb follows vdd up through xsc, so ctl is fed a small current and both
-* cascode gates are driven on from the first volts of the ramp. xsen
-* drains xsc once rt is up, after which nothing conducts. xsu1 is kept weak
-* so the loop comes up under it without overshoot; an overshoot on rt decays
-* only through the resistor and can leave the loop in its dead state.
+* A DC sense. xsp copies a quarter of the loop current and the xsn group,
+* three units of the reference kind gated by rt, sinks it, so runb is low only
+* while V(rt) is within about n*V_T*ln 3 of its working value (42 to 48 mV at
+* the corners and crossings). That is 68 mV or more above the edge where a
+* loop with ctl at vdd and its cascodes starved collapses. In that state pg
+* follows rt and xsp holds runb high. While runb is high, xsu1 feeds ctl and
+* xsu2 and xsu3 turn both cascode gates fully on. In the working state the
+* start-up draws only xsp's copy, and its drives pass at most 4 pA.
+xsp runb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 runb rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 runb rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn3 runb rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvp runi runb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvn runi runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Kick on a fast ramp
+* On a ramp of a few microseconds pg follows vdd and the loop has no current
+* for xsp to copy, so xsc lifts runb with the supply. A dead state held at
+* full supply fires through leakage alone, within 75 ms at ss_cold.
 xsc runb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Drives
+* xsu1 is kept weak so the loop comes up under it without a large overshoot.
 xsu1 ctl runi vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsu2 pcas runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsu3 ncas runi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsen runb rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinvp runi runb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvn runi runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends fogtick_bias

@@ -33,10 +33,12 @@ xlt2 vss vthr vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 * The loop leaves ctl only through the gate of xfol and comes back only as
 * current into ctl, so no series element is needed. Z_open is taken with the
 * outputs of xfol (rt and the mirror gate pg) held at AC ground by 1 F, which
-* leaves the DC point alone. The zero bias state is also a DC solution, so
-* the operating point is steered by a nodeset and checked.
+* leaves the DC point alone. The operating point is steered by a nodeset, and
+* the margin is printed only when the loop there is the working one: at least
+* 40 dB of loop gain at 10 Hz, with ctl at least 0.2 V below vdd.
 .nodeset v(rt)=0.5 v(xbias.ctl)=0.9 v(xbias.pg)={vdd-0.5} v(xbias.pcas)={vdd-0.6}
 + v(xbias.ncas)=0.58 v(xbias.runb)=0 v(xbias.runi)={vdd}
+.csparam vdd_pin={vdd}
 iprobe vss xbias.ctl dc 0 ac 1
 choldr rt vss 1e-30
 choldp xbias.pg vdd 1e-30
@@ -45,6 +47,7 @@ choldp xbias.pg vdd 1e-30
 set num_threads=1
 op
 let alive = v(rt)
+let ctl_below_vdd = vdd_pin - v(xbias.ctl)
 ac dec 40 10 100meg
 let zclosed = v(xbias.ctl)
 alter choldr 1
@@ -69,10 +72,20 @@ while k < count
   end
   let k = k + 1
 end
+let gain_10hz_db = gain_db[0]
+print op1.alive op1.ctl_below_vdd gain_10hz_db
 if op1.alive gt 0.2
-  if found = 1
-    let phase_margin_deg = 180 + phase_at_unity
-    print phase_margin_deg
+  if op1.ctl_below_vdd ge 0.2
+    if gain_10hz_db ge 40
+      if found = 1
+        let phase_margin_deg = 180 + phase_at_unity
+        print phase_margin_deg
+      end
+    else
+      echo loop gain at 10 Hz is below 40 dB so this is not the working loop
+    end
+  else
+    echo ctl is within 0.2 V of vdd so this is not the working loop
   end
 else
   echo bias operating point is the zero-current state

@@ -243,3 +243,22 @@ Unless a row says otherwise, its results are from the schematic of the bias and 
      - The model bench's compensation share came from a closed form that started at the ramp end and left out the release, about 10 points of the half period below the transistors' at ff_hot.
      - The share comes from the RTL's events around the model with lp low and high, the release delay and two hold steps are fitted from the slope runs, and the whole-circuit runs measure the transistors' share beside it.
      - model bench runs on the circuit of commit c8aa0b2 (five-finger timer sinks), lp low, model against transistors at codes 0 and 127: 47.6 and 52.2 % against 49.8 and 50.4 % at tt, 32.2 and 34.8 % against 38.9 and 37.3 % at ss_cold, 63.1 and 71.7 % against 68.4 and 69.9 % at ff_hot; at code 64 with lp set 65.6 against 66.3 %, 44.0 against 51.6 % and 89.2 against 89.7 %. They agree within 3 points at tt only (largest gaps 2.2, 7.7 and 5.3 points), because the model scales every delay as 1/I_ref while the transistors' delays shrink less at high current, and the gap is listed (model_share:gap). In the CI run of commit 60ded39, with the ten-finger sinks, the largest gaps were 4.95, 4.10 and 9.46 points at tt, ss_cold and ff_hot, the model reading high at the upper codes (57.1 against 47.6 % at ff_hot and code 127, lp low), while its frequency stayed within 0.111, 0.246 and 0.386 % of the transistors' (limit 1 %).
+
+
+Found after the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it showed
+   * - R33
+     - high
+     - After a 10 ms supply ramp the bias stayed off at every corner.
+     - A DC sense keeps the start-up on until the loop carries its working current.
+     - Row bias_startup_ramps: 0 % at three corners and four crossings.

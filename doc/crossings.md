@@ -9,7 +9,7 @@ The three CI corners pair process, temperature and supply in one way only. The c
 | ss_cold_rc_low | ss | 1.4 V | 0 C | low |
 | ff_hot_rc_high | ff | 1.95 V | 70 C | high |
 
-The figures below come from `signoff sim` runs of the crossing logs that `make crossings` writes, with the control logic as RTL through d_cosim, on 2026-12-24. trim, startup, bias_loop, comparator_mode and compensation ran in a working copy whose circuit equals commit 07465a2 (ten-finger timer sinks), and compensation_ends ran on commit 4423066, which adds that bench. The calibrate rows are from the earlier run in a working copy of commit 1cf8d52, with the same logic and drawn leaves but five-finger timer sinks, and were not rerun after the timer change. The corners are defined in signoff/crossings/fogtick.toml, and each bench ran with `--samples 0`. The logs stay in build/crossings. Every figure is from the schematic of the bias and trim resistor with the four drawn leaves extracted.
+The figures below come from `signoff sim` runs of the crossing logs that `make crossings` writes, with the control logic as RTL through d_cosim, on 2026-12-24. trim, comparator_mode and compensation ran in a working copy whose circuit equals commit 07465a2 (ten-finger timer sinks), and compensation_ends ran on commit 4423066, which adds that bench. startup, startup_ramps and bias_loop ran on 2026-12-25 in a working copy with the DC start-up sense of fogtick_bias, whose I_ref in the working state is unchanged. The calibrate rows are from the earlier run in a working copy of commit 1cf8d52, with the same logic and drawn leaves but five-finger timer sinks, and were not rerun after the timer change. The corners are defined in signoff/crossings/fogtick.toml, and each bench ran with `--samples 0`. The logs stay in build/crossings. Every figure is from the schematic of the bias and trim resistor with the four drawn leaves extracted.
 
 ## Results
 
@@ -20,8 +20,9 @@ Every block kept working at every crossing, and no row was missed. The largest c
 | calibrate (commit 1cf8d52) | final code | 21 | 85 | 94 | 15 |
 | calibrate (commit 1cf8d52) | freq_err_pct (limit ±1 %) | +0.448 | +0.011 | +0.273 | +0.614 |
 | calibrate (commit 1cf8d52) | cal_time_ms (limit 6 ms) | 4.863 | 4.586 | 4.478 | 4.903 |
-| startup | settle_us (limit 200 us) | 37.9 | 34.1 | 34.8 | 38.4 |
-| bias_loop | phase_margin_deg (limit 45) | 72.5 | 71.9 | 68.1 | 76.4 |
+| startup | settle_us (limit 200 us) | 38.2 | 34.1 | 35.0 | 38.4 |
+| startup_ramps | iref_dev_pct after ramps of 1 us to 1 s and dips (limit 1 %) | 0 | 0 | 0 | 0 |
+| bias_loop | phase_margin_deg (limit 45) | 70.2 | 69.4 | 65.5 | 74.3 |
 | comparator_mode | delay difference between modes, full bias (ns) | 11.8 | 5.6 | 12.8 | 5.1 |
 | comparator_mode | delay difference between modes, half bias (ns) | 20.2 | 8.1 | 21.8 | 7.6 |
 | compensation | share of the half period at code 54, lp low and high (%, window 75) | 33.9, 49.2 | 36.6, 52.2 | 33.7, 52.0 | 41.1, 56.4 |

@@ -36,6 +36,9 @@ lp halves the comparators' bias current. The period moves by less than 0.5 % whe
 | Supply vdd | 1.4 | 1.8 | 1.95 | V |
 | Temperature | 0 | 27 | 70 | C |
 | ref_clk frequency during calibration | | 1.048576 | | MHz |
+| Supply ramp time, 0 V to vdd | 0.001 | | 1000 | ms |
+
+The bias was shown to start after linear supply ramps of 1 us, 10 us, 1 ms, 10 ms, 100 ms and 1 s, after a 100 us dip to 0.6 V and after a slide to 1.0 V and back over 2 s, each time within 1 % of the current it reaches after the 10 us ramp (row bias_startup_ramps of our own, schematic bias and trim resistor at code 54, at the three corners and the four crossings of doc/crossings.md). Ramps slower than 1 s were not simulated.
 
 ## Electrical characteristics
 

@@ -170,4 +170,21 @@ A debug copy of the compensation bench made for this work, restarted with reset 
 The first version of benches/review/compensation_ends.sp set code 127 with alter before its third run and only changed lp before the fourth. ngspice's reset undoes every alter, so the fourth run measured code 0 again and printed the same share for both codes at ff_hot. The deck now sets the code again after each reset.
 
 ## The bias loop bench lost its loop at ss_cold
-In the CI run of commit 60ded39, the first with ten-finger timer sinks, the bias_loop bench at ss_cold printed a phase margin of 202.6 degrees. A copy of its deck printing the loop gain showed −108.7 dB at 10 Hz, where the five-finger circuit gives +66.2 dB and 72.5 degrees, so the two ac runs no longer see the working loop and the figure means nothing, although the row counts it as met. tt, ff_hot and the four crossings read 68.1 to 76.4 degrees, and the whole circuit starts and runs at ss_cold. Loading the timer sinks with a parked switch, as the sampler does, instead of the bench's PMOS diodes gave the same −108.7 dB. The bench's operating point came out with ctl at 1.397 V, pg at 0.421 V, rt at 0.421 V and ncas at 0.891 V, against 1.026, 0.745, 0.533 and 0.631 V with five-finger sinks, so the op analysis from the bench's nodesets lands on another DC solution (V_thr is 0.495 V in both). Whether that state can also be reached from a supply ramp, or only from those nodesets, is not known yet, and the case is listed (bias_loop:ss_cold).
+In the CI run of commit 60ded39, the first with ten-finger timer sinks, the bias_loop bench at ss_cold printed a phase margin of 202.6 degrees. A copy of its deck printing the loop gain showed −108.7 dB at 10 Hz, where the five-finger circuit gives +66.2 dB and 72.5 degrees, so the two ac runs no longer see the working loop and the figure means nothing, although the row counts it as met. tt, ff_hot and the four crossings read 68.1 to 76.4 degrees, and the whole circuit starts and runs at ss_cold. Loading the timer sinks with a parked switch, as the sampler does, instead of the bench's PMOS diodes gave the same −108.7 dB. The bench's operating point came out with ctl at 1.397 V, pg at 0.421 V, rt at 0.421 V and ncas at 0.891 V, against 1.026, 0.745, 0.533 and 0.631 V with five-finger sinks, so the op analysis from the bench's nodesets lands on another DC solution (V_thr is 0.495 V in both). It is the edge of the collapse that a slow supply ramp reaches, and the next note gives the cause and the fix.
+
+## The bias stayed off after a slow supply ramp
+After a supply ramp of a few milliseconds the bias never reached its working current, so the whole circuit never clocked. The start-up was a kick alone: xsc coupled the supply's slope onto runb, and xsen, gated by rt, drained runb as soon as V(rt) rose. On a slow ramp the slope lifts runb by almost nothing. The loop came partly up at low supply, xsen pulled runb down, and as vdd rose the loop settled with ctl at vdd, xfol in triode so that pg followed rt, and the cascode gates, biased through xbn from V(rt), starving every mirror. From there the current only ran down. benches/startup_ramps.sp (the bias with its trim resistor at code 54 and its next-stage loads) shows it at every corner. 10 ms, 100 ms and 1 s ramps left I_ref at 15.6, 22.3 and 4.8 nA at tt, 31.9, 32.6 and 6.5 nA at ss_cold and 9.0, 5.5 and 1.5 nA at ff_hot, against 103.8, 103.7 and 101.1 nA after a 10 us ramp, and a 1 s slide to 1.0 V and back left 0.29 nA at ss_cold. Its row, bias_startup_ramps, read 96.3, 99.7 and 98.5 % on that circuit (limit 1 %). The bias_loop bench at ss_cold had found the edge of the same collapse from its nodesets (previous note).
+
+The start-up now senses the loop at DC. xsp copies a quarter of the loop current onto runb, and three units of the reference kind gated by rt (xsn) sink it in place of xsen. runb therefore falls only when the sink at V(rt) exceeds three times that copy, and in the collapsed state, where pg sits near rt, xsp holds runb high and the drives stay on. The trip and the edge were measured with debug decks of the bias (build, not kept). With the drives held off after start-up, current pulled slowly out of ctl (0 to 150 nA over 50 ms) lowered V(rt) until runb rose through vdd/2. That happened at 0.445, 0.491 and 0.383 V at tt, ss_cold and ff_hot and at 0.489, 0.385, 0.503 and 0.367 V at ss_cold_1v95, ff_hot_1v4, ss_cold_rc_low and ff_hot_rc_high, 42 to 48 mV below the working V(rt). The edge, where the starved chain with ctl forced to vdd passes exactly V(rt)/R (a .dc sweep of rt with the start-up removed), is at 0.371, 0.421 and 0.307 V and at 0.412, 0.314, 0.436 and 0.292 V, so the release is 68 to 77 mV above it.
+
+Runs with `signoff sim` (schematic bias and trim):
+- startup_ramps: 0 % at tt, ss_cold, ff_hot and the four crossings, I_ref equal to the 10 us ramp's in every case within the six digits that the deck prints. A copy at reltol 1e-4 with a tenth of each largest step printed the same at the three corners, in 430 to 440 s against about 45 s.
+- I_ref after a 10 us ramp is 103.775, 103.733 and 101.061 nA at tt, ss_cold and ff_hot, as before the change.
+- startup: 34.96, 42.10 and 31.65 us (34.77, 41.78 and 31.65 us before).
+- bias_loop: 69.65, 70.36 and 69.30 degrees, with 69.4, 66.1 and 67.9 dB of loop gain at 10 Hz (72.02, 202.6 and 71.77 degrees before). The xsn gates on rt cost about 2.5 degrees. The crossings read 70.2, 69.4, 65.5 and 74.3 degrees. The bench now prints a margin only with at least 40 dB at 10 Hz and ctl at least 0.2 V below vdd. On the old circuit at ss_cold it printed none, with −108.7 dB and ctl 2.6 mV below vdd.
+
+Debug decks of the bias (not kept), read 3 ms after the ramp: ramps of 3 us, 30 us, 100 us, 300 us, 3 ms and 30 ms gave the working I_ref at the three corners and the four crossings. In the working state the drives pass at most 1.3 pA into ctl (xsu1), 4.0 pA out of pcas (xsu2) and 1.5 pA into ncas (xsu3) at 0 and 70 C at the three process corners, against the 50 pA that would move I_ref by 0.05 %. The whole circuit (logic as RTL through d_cosim, code 54 stored, reference idle, drawn leaves extracted) after a 10 ms ramp, with rst_n released 0.1 ms after it, clocked 38.5, 42.8 and 33.6 us after the release at tt, ss_cold and ff_hot, with periods of 32.07, 39.62 and 24.98 us, and V(rt) read 0.486, 0.530 and 0.427 V at the end of the ramp.
+
+Two other versions were tried:
+- The sense without xsc. After a 10 us ramp pg follows vdd, the loop has no current to copy, and runb rises only by leakage: the start-up fired 5.2 ms after the ramp began at tt, 57 ms at ss_cold, 34 ms at ss_cold_1v95 and 16 us at ff_hot. xsc stays for fast ramps. With xsc in place but runb clamped to vss until 21 us, the same dead state reached 0.3 V on rt 15 ms after the ramp began at tt, 75 ms at ss_cold, 47 ms at ss_cold_1v95 and 0.56 ms at ff_hot, and then reached the working current. None of the ramps or dips run here reaches that state.
+- An NMOS on runb that also pulls pg down, to shorten that leakage start. It latched partly on, with I_ref at 22 to 44 nA, and was dropped.
