@@ -23,22 +23,22 @@ Fogtick is a 32.768 kHz on-chip RC wake-up timer for SKY130. At every power-up i
 The table below is written by scripts/results_table.tcl from the spec/values.csv of one sign-off run, which it names. In every whole-circuit bench the comparator, the samplers, the ramp switches and the capacitor array are simulated from their extracted layout (capacitance only), and the bias, the trim resistor and the kit's logic cells from their SPICE netlists. The sign-off labels a figure schematic whenever any block of its run is a schematic, so these figures carry that label although the four drawn leaves in them are extracted. The model row compares the real-number model with such whole-circuit runs.
 
 <!-- results table: written by scripts/results_table.tcl -->
-Figures from the signoff run inside .ci/run on a fresh clone of commit 60ded39 with an empty HOME (2026-12-24, 90 min 25 s on 8 cores, verdict SIGNOFF PASS).
+Figures from the signoff run inside .ci/run on a fresh clone of commit 0c2d173 with an empty HOME (2026-12-25, 58 min 28 s on 8 cores, verdict SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| supply_current | at most 1.8 uA | 1.00878 |  |  | schematic |
-| cal_accuracy_typ | ±1.0 % | 0.0388 |  |  | schematic |
-| cal_accuracy | ±1.0 % | 0.0388 | 0.334 | -0.1886 | schematic |
-| cal_time | at most 6.0 ms | 4.5768 | 4.8676 | 4.571 | schematic |
-| drift | ±1.5 % | 0.1093 | 0.072 | 0.1834 | schematic |
-| drift_mismatch | ±1.5 % | -0.0385 to 0.1525 (10 samples) |  |  | schematic |
-| drift_stretch (stretch) | ±0.75 % | 0.1093 | 0.072 | 0.1834 | schematic |
-| line_sensitivity | at most 1.5 %/V | 0.4392 |  |  | schematic |
-| comparator_bias | ±0.5 % | -0.029 |  |  | schematic |
-| bias_startup | at most 200 us | 34.77031266 | 41.778025488 | 31.65 | schematic |
-| bias_stability | at least 45 deg | 72.022025629 | 202.61550337 | 71.770144503 | schematic |
-| model_agreement | at most 1.0 % | 0.111389 | 0.246471 | 0.386025 | schematic |
+| supply_current | at most 1.8 uA | 1.02325 |  |  | schematic |
+| cal_accuracy_typ | ±1.0 % | 0.0228 |  |  | schematic |
+| cal_accuracy | ±1.0 % | 0.0228 | 0.2664 | -0.1098 | schematic |
+| cal_time | at most 6.0 ms | 4.5768 | 4.8667 | 4.5634 | schematic |
+| drift | ±1.5 % | 0.1225 | 0.1172 | 0.304 | schematic |
+| drift_mismatch | ±1.5 % | 0.0383 to 0.1966 (10 samples) |  |  | schematic |
+| drift_stretch (stretch) | ±0.75 % | 0.1225 | 0.1172 | 0.304 | schematic |
+| line_sensitivity | at most 1.5 %/V | 0.3754 |  |  | schematic |
+| comparator_bias | ±0.5 % | -0.0789 |  |  | schematic |
+| bias_startup | at most 200 us | 34.955724961 | 42.10309358 | 31.65 | schematic |
+| bias_stability | at least 45 deg | 69.652209252 | 70.364596207 | 69.296236023 | schematic |
+| model_agreement | at most 1.0 % | 0.19306 | 0.190661 | 0.320502 | schematic |
 | logic_bench | at most 0 | 0.0 |  |  | configured |
 | logic_reset | at most 0 | 0.0 |  |  | configured |
 | flow_routing | at most 0 | 0.0 |  |  | configured |
@@ -46,7 +46,7 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit 60ded39 w
 | flow_hold_slack | at least 0 ns | 0.204 |  |  | configured |
 <!-- end of results table -->
 
-The final trim codes were 47, 21 and 86 at tt, ss_cold and ff_hot. The model row compares the real-number model with whole-circuit runs at codes 0, 32, 64, 96 and 127 at each corner, and the sign-off labels the logic bench, the reset test and the flow "configured", because they are commands that run the RTL, the synthesised netlist and the routed logic rather than a SPICE netlist. The two rows of our own on the trim resistor through the model gave a largest step of 1.053, 1.061 and 1.054 LSB (at most 1.5) and a smallest of 0.986, 0.985 and 0.981 LSB (at least 0.5) at tt, ss_cold and ff_hot. The two rows of our own on the compensation (at most 75 % of the half period from the end of side 1's ramp to its hold, code 54) gave 36.5, 28.5 and 46.8 % with full comparator bias and 53.7, 41.7 and 66.3 % with lp set. The bias_stability figure of 202.6 degrees at ss_cold is not a phase margin, because that bench's ac runs no longer see the working loop there, and it is listed in signoff/pending with the other open items.
+The final trim codes were 47, 21 and 86 at tt, ss_cold and ff_hot. The model row compares the real-number model with whole-circuit runs at codes 0, 32, 64, 96 and 127 at each corner, and the sign-off labels the logic bench, the reset test and the flow "configured", because they are commands that run the RTL, the synthesised netlist and the routed logic rather than a SPICE netlist. The two rows of our own on the trim resistor through the model gave a largest step of 1.053, 1.061 and 1.054 LSB (at most 1.5) and a smallest of 0.986, 0.985 and 0.981 LSB (at least 0.5) at tt, ss_cold and ff_hot. The two rows of our own on the compensation (at most 75 % of the half period from the end of side 1's ramp to its hold, code 54) gave 36.7, 29.1 and 47.4 % with full comparator bias and 53.3, 42.8 and 66.4 % with lp set. The row of our own on the bias start-up (bias_startup_ramps: I_ref after supply ramps of 1 us to 1 s, a 100 us dip to 0.6 V and a 1 s slide to 1.0 V and back, each also 3 ms after a 20 nA push into ctl, within 1 % of I_ref after a 10 us ramp) read 0 % at all three corners, equal within the six digits that the bench prints.
 
 Each drawn leaf has a configuration of its own in signoff/, with zero DRC errors, an LVS match and one row of the project's own on its extracted netlist. Each ended SIGNOFF PASS in the same CI run.
 
@@ -59,7 +59,7 @@ Each drawn leaf has a configuration of its own in signoff/, with zero DRC errors
 
 The capacitor ratio only shows that the wiring of the two capacitors of each side is equal, because the bench has no process gradient. All four planted faults were caught: discharge sinks drawn at L = 1 fail the halfbias row, a trim segment drawn at the wrong length fails the trim step row, a search that measures the code below instead of the upper neighbour fails the logic bench, and a unit map that gives one capacitor three units fails LVS.
 
-CI took 90 min 25 s on 8 cores here, with `make sim` from another fresh clone and part of `make datasheet-plots` running beside it. The bench runs of that CI run add up to 520.6 minutes (54 runs, the fault reruns included, from the file times of each run's deck and log), so both the 45-minute CI budget and the 150-minute bench budget are missed, which is listed (ci_budget:bench_time). The longest runs were calibrate at ff_hot, tt and ss_cold (79.8, 78.9 and 75.7 minutes), the supply bench (52.6), the model bench (19.1 to 21.0) and the flow (12.6). Every bench's time-out is at least three times its run in that CI run. The sign-off starts its benches in the order of the rows in the locked limits, which list the supply row first.
+CI took 58 min 28 s on 8 cores here, on a fresh clone with nothing else running. The bench runs of that CI run add up to 333.6 minutes (57 runs, the leaves' runs and the fault reruns included, from the file times of each run's command and log), so both the 45-minute CI budget and the 150-minute bench budget are missed, which is listed (ci_budget:bench_time). The longest runs were calibrate at tt, ff_hot and ss_cold (49.6, 48.7 and 48.1 minutes), the supply bench (37.5), the model bench (13.8 to 14.5) and the flow (9.2). Every bench's time-out is at least three times its run in that CI run. The sign-off starts its benches in the order of the rows in the locked limits, which list the supply row first.
 
 The supply row is measured with the control logic as kit cells on transistors beside the analog core, at tt with a stored code, averaged over the clock period that follows the first rising clock edge. Every open item is listed with its reason in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.md, the datasheet is doc/datasheet.md, and the design review and the failures met while building the design are in doc/design_review.rst and doc/design_notes.md.
 

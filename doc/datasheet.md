@@ -4,7 +4,7 @@ Fogtick is a 32.768 kHz RC wake-up timer for SKY130 that needs no crystal. At ev
 
     T = 2 · (C_ramp / k_ramp) · R(code, T) · V_thr / V_ref
 
-The IP is one supply domain of 1.4 to 1.95 V and takes about 1.01 uA at 1.8 V (supply bench at tt in the CI run of commit 60ded39).
+The IP is one supply domain of 1.4 to 1.95 V and takes about 1.02 uA at 1.8 V (supply bench at tt in the CI run of commit 0c2d173).
 
 ## Using the timer
 
@@ -38,29 +38,29 @@ lp halves the comparators' bias current. The period moves by less than 0.5 % whe
 | ref_clk frequency during calibration | | 1.048576 | | MHz |
 | Supply ramp time, 0 V to vdd | 0.001 | | 1000 | ms |
 
-The bias was shown to start after linear supply ramps of 1 us, 10 us, 1 ms, 10 ms, 100 ms and 1 s, after a 100 us dip to 0.6 V and after a slide to 1.0 V and back over 2 s, each time within 1 % of the current it reaches after the 10 us ramp (row bias_startup_ramps of our own, schematic bias and trim resistor at code 54, at the three corners and the four crossings of doc/crossings.md). Ramps slower than 1 s were not simulated.
+The bias was shown to start after linear supply ramps of 1 us, 10 us, 1 ms, 10 ms, 100 ms and 1 s, after a 100 us dip to 0.6 V and after a slide to 1.0 V and back over 2 s, each time within 1 % of the current it reaches after the 10 us ramp (row bias_startup_ramps of our own, schematic bias and trim resistor at code 54, 0 % in the CI run of commit 0c2d173 at the three corners and in `signoff sim` runs at the four crossings of doc/crossings.md). Ramps slower than 1 s were not simulated.
 
 ## Electrical characteristics
 
 The table is written by scripts/results_table.tcl from the values of one sign-off run, which it names. The three corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.4 V, 0 C) and ff_hot (ff devices, low R and C, 1.95 V, 70 C). The Netlist column says what the run simulated. In every whole-circuit bench the comparators, samplers, ramp switches and capacitor array are the extracted layout and the bias and trim resistor are the schematic, and the sign-off labels such a figure "schematic".
 
 <!-- results table: written by scripts/results_table.tcl -->
-Figures from the signoff run inside .ci/run on a fresh clone of commit 60ded39 with an empty HOME (2026-12-24, 90 min 25 s on 8 cores, verdict SIGNOFF PASS).
+Figures from the signoff run inside .ci/run on a fresh clone of commit 0c2d173 with an empty HOME (2026-12-25, 58 min 28 s on 8 cores, verdict SIGNOFF PASS).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| supply_current | at most 1.8 uA | 1.00878 |  |  | schematic |
-| cal_accuracy_typ | ±1.0 % | 0.0388 |  |  | schematic |
-| cal_accuracy | ±1.0 % | 0.0388 | 0.334 | -0.1886 | schematic |
-| cal_time | at most 6.0 ms | 4.5768 | 4.8676 | 4.571 | schematic |
-| drift | ±1.5 % | 0.1093 | 0.072 | 0.1834 | schematic |
-| drift_mismatch | ±1.5 % | -0.0385 to 0.1525 (10 samples) |  |  | schematic |
-| drift_stretch (stretch) | ±0.75 % | 0.1093 | 0.072 | 0.1834 | schematic |
-| line_sensitivity | at most 1.5 %/V | 0.4392 |  |  | schematic |
-| comparator_bias | ±0.5 % | -0.029 |  |  | schematic |
-| bias_startup | at most 200 us | 34.77031266 | 41.778025488 | 31.65 | schematic |
-| bias_stability | at least 45 deg | 72.022025629 | 202.61550337 | 71.770144503 | schematic |
-| model_agreement | at most 1.0 % | 0.111389 | 0.246471 | 0.386025 | schematic |
+| supply_current | at most 1.8 uA | 1.02325 |  |  | schematic |
+| cal_accuracy_typ | ±1.0 % | 0.0228 |  |  | schematic |
+| cal_accuracy | ±1.0 % | 0.0228 | 0.2664 | -0.1098 | schematic |
+| cal_time | at most 6.0 ms | 4.5768 | 4.8667 | 4.5634 | schematic |
+| drift | ±1.5 % | 0.1225 | 0.1172 | 0.304 | schematic |
+| drift_mismatch | ±1.5 % | 0.0383 to 0.1966 (10 samples) |  |  | schematic |
+| drift_stretch (stretch) | ±0.75 % | 0.1225 | 0.1172 | 0.304 | schematic |
+| line_sensitivity | at most 1.5 %/V | 0.3754 |  |  | schematic |
+| comparator_bias | ±0.5 % | -0.0789 |  |  | schematic |
+| bias_startup | at most 200 us | 34.955724961 | 42.10309358 | 31.65 | schematic |
+| bias_stability | at least 45 deg | 69.652209252 | 70.364596207 | 69.296236023 | schematic |
+| model_agreement | at most 1.0 % | 0.19306 | 0.190661 | 0.320502 | schematic |
 | logic_bench | at most 0 | 0.0 |  |  | configured |
 | logic_reset | at most 0 | 0.0 |  |  | configured |
 | flow_routing | at most 0 | 0.0 |  |  | configured |
@@ -126,7 +126,7 @@ The same over the whole ranges at each corner's calibrated code, from the real-n
 
 ![Bias start-up](plots/startup.png)
 
-The bias current after a 10 us supply ramp at the three corners, from benches/startup.sp (schematic bias and trim at code 54), in the same `make datasheet-plots` run.
+The bias current after a 10 us supply ramp at the three corners, from benches/startup.sp (schematic bias and trim at code 54), drawn on commit 0c2d173 by the start-up steps of `make datasheet-plots` (the three startup runs and scripts/plot_startup.gp).
 
 ![Supply current](plots/supply_current.png)
 

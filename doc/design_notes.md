@@ -188,3 +188,6 @@ Debug decks of the bias (not kept), read 3 ms after the ramp: ramps of 3 us, 30 
 Two other versions were tried:
 - The sense without xsc. After a 10 us ramp pg follows vdd, the loop has no current to copy, and runb rises only by leakage: the start-up fired 5.2 ms after the ramp began at tt, 57 ms at ss_cold, 34 ms at ss_cold_1v95 and 16 us at ff_hot. xsc stays for fast ramps. With xsc in place but runb clamped to vss until 21 us, the same dead state reached 0.3 V on rt 15 ms after the ramp began at tt, 75 ms at ss_cold, 47 ms at ss_cold_1v95 and 0.56 ms at ff_hot, and then reached the working current. None of the ramps or dips run here reaches that state.
 - An NMOS on runb that also pulls pg down, to shorten that leakage start. It latched partly on, with I_ref at 22 to 44 nA, and was dropped.
+
+In the CI run of commit 0c2d173, the first with the sense, every row held at every corner, but the drift row at ff_hot read 0.304 % against 0.183 % in the CI run of commit 60ded39 (tt 0.123 against 0.109 %, ss_cold 0.117 against 0.072 %), line 0.375 against 0.439 %/V and halfbias −0.079 against −0.029 %. Copies of the drift deck at ff_hot with rt and runb saved, run on the old and the new bias alike (build, not kept), showed runb at most 17 mV during operation, so the start-up never acted, and the average V(rt) equal within 0.03 mV at 0, 27 and 70 C. The switching peaks on rt were up to 3.4 mV lower with the xsn gates on it. With the plain settings the two gave 0.304 and 0.183 %, and at reltol 1e-4 they gave 0.221 and 0.218 %, with every period within 0.002 %. At reltol 1e-4 drift at ss_cold gave 0.086 and 0.084 % and halfbias at tt −0.058 and −0.061 %, new and old. The changes of these figures are therefore the plain settings' step pattern and not the circuit. Line was not rerun at reltol 1e-4, and it stays inside the spread that an earlier note recorded for the plain settings at tt (0.28 to 0.46 %/V).
+
