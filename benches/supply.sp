@@ -21,7 +21,7 @@ if rst_level gt 0.1
 end
 
 * stop at the figure
-* The first rising clock edge comes about 43 us after release, once the start
+* The first rising clock edge comes about 38 us after release, once the start
 * sequence has run, and each period from it draws the same current within
 * about 0.1 % (doc/design_notes.md). The run pauses at that edge and ends
 * 38 us later, one period of about 32 us at code 54 and some margin, so the

@@ -262,3 +262,8 @@ Found after the fourth review
      - After a 10 ms supply ramp the bias stayed off at every corner.
      - A DC sense keeps the start-up on until the loop carries its working current.
      - Row bias_startup_ramps: 0 % at three corners and four crossings.
+   * - R34
+     - low
+     - The datasheet gave the clock's start without its run or the bias settling.
+     - It gives 38 us at tt with the bias settled, later during settling.
+     - Supply bench log, CI run of commit 0c2d173: 37.85 us.
