@@ -8,7 +8,7 @@ The IP is one supply domain of 1.4 to 1.95 V and takes about 1.02 uA at 1.8 V (s
 
 ## Using the timer
 
-After power-up, hold rst_n low until the supply is up, then release it with ref_clk running. Both hold capacitors are then compensated once, and clk_out starts about 38 us after the release at tt once the bias has settled (the supply bench's first clock edge, 37.85 us after the release in the CI run of commit 0c2d173: settled supply, stored code 54, whole circuit with extracted leaves and schematic bias), and later when rst_n is released while the bias still settles, which takes up to the bias_startup figure of the results below after the end of the supply ramp. The search trims clk_out over the next 4.5 to 5 ms. cal_done rises when the code has been chosen. From then on clk_out runs at 32.768 kHz within the accuracy below, ref_clk is ignored and the radio can be switched off. A system that has stored the code of an earlier calibration can drive it on trim_in with trim_load high at reset release. The search is then skipped, ref_clk is ignored and cal_done is high at once.
+After power-up, hold rst_n low until the supply is up, then release it with ref_clk running. Both hold capacitors are then compensated once, and clk_out starts about 38 us after the release at tt once the bias has settled (the supply bench's first clock edge, 37.85 us after the release in the CI run of commit 0c2d173: settled supply, stored code 54, whole circuit with extracted leaves and schematic bias), and later when rst_n is released while the bias still settles. After a 10 us supply ramp the bias current is within 1 % of its final value by the bias_startup figure of the results below, counted from the start of the ramp. The search trims clk_out over the next 4.5 to 5 ms. cal_done rises when the code has been chosen. From then on clk_out runs at 32.768 kHz within the accuracy below, ref_clk is ignored and the radio can be switched off. A system that has stored the code of an earlier calibration can drive it on trim_in with trim_load high at reset release. The search is then skipped, ref_clk is ignored and cal_done is high at once.
 
 cal_err tells the system that the calibration cannot finish. It rises when no reference edge has come within 64 oscillator periods of reset release, or of the last reference edge while the search runs, and when the oscillator has stopped during the search (no period within 4096 reference cycles), after which the phase control starts again from its reset state. The search restarts from its first bit when the reference returns, and cal_err falls at cal_done. A code that would miss the target by more than 5 counts is never reported as calibrated.
 

@@ -191,6 +191,5 @@ Two other versions were tried:
 
 In the CI run of commit 0c2d173, the first with the sense, every row held at every corner, but the drift row at ff_hot read 0.304 % against 0.183 % in the CI run of commit 60ded39 (tt 0.123 against 0.109 %, ss_cold 0.117 against 0.072 %), line 0.375 against 0.439 %/V and halfbias −0.079 against −0.029 %. Copies of the drift deck at ff_hot with rt and runb saved, run on the old and the new bias alike (build, not kept), showed runb at most 17 mV during operation, so the start-up never acted, and the average V(rt) equal within 0.03 mV at 0, 27 and 70 C. The switching peaks on rt were up to 3.4 mV lower with the xsn gates on it. With the plain settings the two gave 0.304 and 0.183 %, and at reltol 1e-4 they gave 0.221 and 0.218 %, with every period within 0.002 %. At reltol 1e-4 drift at ss_cold gave 0.086 and 0.084 % and halfbias at tt −0.058 and −0.061 %, new and old. The changes of these figures are therefore the plain settings' step pattern and not the circuit. Line was not rerun at reltol 1e-4, and it stays inside the spread that an earlier note recorded for the plain settings at tt (0.28 to 0.46 %/V).
 
-
 ## The datasheet's start of clk_out
-"Using the timer" said that clk_out starts about 43 us after the release. That was the supply bench's first clock edge in the CI run of commit 562026a (43.05 us), with the bias settled from the operating point before the release. In the CI run of commit 0c2d173 the same bench put it at 37.85 us, and the sentence named no run. A user who releases rst_n at the end of the supply ramp, as the sentence suggested, releases while the bias still settles (row bias_startup: 34.96, 42.10 and 31.65 us after a 10 us ramp at tt, ss_cold and ff_hot in that CI run), and the clock then starts later. The sentence now gives the settled figure with its run and says that a release during the settling starts the clock later. No run was made for this change; the figures are read from the logs of that CI run. The deck comment of benches/supply.sp gave 43 us too and now gives 38 us.
+"Using the timer" said that clk_out starts about 43 us after the release. That was the supply bench's first clock edge in the CI run of commit 562026a (43.05 us), with the bias settled from the operating point before the release. In the CI run of commit 0c2d173 the same bench put it at 37.85 us, and the sentence named no run. A user who releases rst_n at the end of the supply ramp, as the sentence suggested, releases while the bias still settles (row bias_startup: within 1 % 34.96, 42.10 and 31.65 us from the start of a 10 us ramp at tt, ss_cold and ff_hot in that CI run), and the clock then starts later. The sentence now gives the settled figure with its run and says that a release during the settling starts the clock later. Its first version said the settling took up to the bias_startup figure after the end of the ramp, but benches/startup.sp counts that figure from the start of the ramp (the last sample outside the 1 % band), so the sentence now says so. No run was made for this change; the figures are read from the logs of that CI run. The deck comment of benches/supply.sp gave 43 us too and now gives 38 us.
